@@ -26,8 +26,11 @@ iq in 0 dc 0 ac 1 pwl(0 0 200n 0 200.5n {qtest/1.5n} 201.5n {qtest/1.5n} 202n 0)
 
 .control
 * the enc is an estimate: output noise from .noise over the gain of a transient
-noise v(out) iq dec 20 1k 1g
+* one summary point keeps each device's integrated noise, which boctrim.enc splits by source
+noise v(out) iq dec 20 1k 1g 1
 set onoise = "$&onoise_total"
+set filetype=ascii
+write enc_noise.raw
 
 save v(out)
 tran 0.05n 500n
