@@ -17,8 +17,9 @@ rrep vdd ib_rep 1meg
 
 * front end with both loops opened by tian probes, 0 V at dc
 xcsa gate in out ib_csa vdd 0 csa_core
-xkrum in servo out vref settle ib_krum ib_servo vdd 0 krum_core
+xkrum in servo out vref hit cal settle ib_krum ib_servo vdd 0 krum_core
 rset settle 0 10k
+rcal cal 0 10k
 xdisc out vthr hit ib_disc vdd 0 disc
 cw_in in 0 5f ; wire estimate, pad to csa gate
 cw_out out 0 8f ; wire estimate, csa to disc and krum

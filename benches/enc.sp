@@ -14,8 +14,9 @@ rdac vdd ib_dac 1meg
 rrep vdd ib_rep 1meg
 
 xcsa in out ib_csa vdd 0 csa
-xkrum in out vref settle ib_krum ib_servo vdd 0 krum
+xkrum in out vref hit cal settle ib_krum ib_servo vdd 0 krum
 rset settle 0 10k
+rcal cal 0 10k
 xdisc out vthr hit ib_disc vdd 0 disc
 cw_in in 0 5f ; wire estimate, pad to csa gate
 cw_out out 0 8f ; wire estimate, csa to disc and krum

@@ -5,7 +5,7 @@ xbias iref ib_csa ib_krum ib_servo ib_disc ib_dac ib_rep vdd vss bias
 
 * front end
 xcsa in out ib_csa vdd vss csa
-xkrum in out vref settle ib_krum ib_servo vdd vss krum
+xkrum in out vref hit cal settle ib_krum ib_servo vdd vss krum
 
 * threshold
 xdac sum code4 code3 code2 code1 code0 ib_dac vdd vss trimdac

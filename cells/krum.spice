@@ -1,9 +1,14 @@
-.subckt krum in out vref settle ib_krum ib_servo vdd vss
-xcore in in out vref settle ib_krum ib_servo vdd vss krum_core
+.subckt krum in out vref hit cal settle ib_krum ib_servo vdd vss
+xcore in in out vref hit cal settle ib_krum ib_servo vdd vss krum_core
 .ends krum
 
 * the servo source has its own pin so that csa_ac can break the servo loop there
-.subckt krum_core in servo out vref settle ib_krum ib_servo vdd vss
+.subckt krum_core in servo out vref hit cal settle ib_krum ib_servo vdd vss
+xpair in out vref ib_krum vdd vss krum_pair
+xservo servo out vref hit cal settle ib_servo vdd vss krum_servo
+.ends krum_core
+
+.subckt krum_pair in out vref ib_krum vdd vss
 
 * discharge reference, 20 nA units
 xmk_port0 ib_krum ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched unit
@@ -18,7 +23,9 @@ xmk_tail k_src n_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd
 xmk_tfilter vss n_tail vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; about 0.3 pF, tail noise
 xmk_out vdd out k_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small source node cap
 xmk_ref in vref k_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the out side
+.ends krum_pair
 
+.subckt krum_servo servo out vref hit cal settle ib_servo vdd vss
 
 * servo reference, 20 nA units
 xms_port0 ib_servo ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
@@ -36,7 +43,7 @@ xms_nd0 n_ref n_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4
 xms_nd1 n_ref n_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
 xms_nd2 n_ref n_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
 xms_nd3 n_ref n_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
-xms_ped in n_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 nA pedestal
+xms_ped servo n_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 nA pedestal
 
 * slow transconductor, pmos pair so that out may rise to vdd, tail bounded for the hit
 xms_t0 o_src ib_servo o_t1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; stack for 2.6 nA
@@ -122,5 +129,4 @@ xms_inv1n settle_p settle_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145
 xms_inv2p settle_late_n settle_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; slow edge
 xms_inv2n settle_late_n settle_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; slow edge
 xms_delay settle_late_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 50 fF, sets the delay
-
-.ends krum_core
+.ends krum_servo

@@ -5,7 +5,7 @@ vref_ref vref vss {vref_v}
 iref_ref vdd_ref iref_r 1u
 xbias_ref iref_r ib_csa ib_krum ib_servo ib_disc ib_dac ib_rep vdd_ref vss bias
 xcsa_ref in_ref out_ref ib_csa vdd_ref vss csa
-xkrum_ref in_ref out_ref vref settle_ref ib_krum ib_servo vdd_ref vss krum
+xkrum_ref in_ref out_ref vref vss vss settle_ref ib_krum ib_servo vdd_ref vss krum
 rsettle_ref settle_ref vss 10k
 cdet_ref in_ref vss 400f
 ileak_src vdd_ref leak_gate {ileak}
