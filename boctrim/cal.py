@@ -10,20 +10,24 @@ from pathlib import Path
 
 from boctrim.ngspice import FAILURE, Session, SimulationError, user_init
 from boctrim.search import SearchError, widen_and_bisect
-from boctrim.waveform import CODE_BITS, MeasureError, decode, read_wrdata
+from boctrim.waveform import CODE_BITS, MeasureError, decode, read_wrdata, value_at
 
 ELECTRON_C = 1.602176634e-19
 CLOCK_S = 20e-9
-SEARCH_CYCLES = 64 + 5 * (64 + 256)
+RESET_AT_S = 100e-9
+FIRST_VOTE_CYCLE = 64 + 64
+SEARCH_CYCLES = 64 + 5 * (64 + 8)
 VTHR_MV = 9.0
 RANGE_VTHR_MV = 45.0
 LSB_MV = 0.8
+FIRST_VOTE_LIMIT_V = LSB_MV / 2 * 1e-3
 RESOLUTION_E = 10.0
 PULSE_AT_S = 0.1e-6
 STEP_END_S = 0.5e-6
 SPAN = 0.1
 
-FIXTURES = ("cells/channel.spice", "benches/lib/sensor.spice", "benches/lib/refs.spice", "benches/lib/rig.spice")
+FIXTURES = ("cells/channel.spice", "benches/lib/sensor.spice", "benches/lib/refs.spice", "benches/lib/rig.spice",
+            "benches/lib/drivers.spice")
 
 # the rig comes first in both decks, so that both draw the same mismatch sample
 COMMON = """\
@@ -35,29 +39,18 @@ xrig in out hit c4 c3 c2 c1 c0 cal settle vdd vnbr 0 rig ileak=10n vthr_mv={{vth
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
 vnbr vnbr 0 {vdd}
-rdrv_cal cal_l cal 1k
-rdrv_c4 c4_l c4 1k
-rdrv_c3 c3_l c3 1k
-rdrv_c2 c2_l c2 1k
-rdrv_c1 c1_l c1 1k
-rdrv_c0 c0_l c0 1k
+rdrv_settle settle 0 1k
 """
 
+# The search starts from the settled operating point in which the steps measure, so SETTLE stays
+# low and the logic's own SETTLE output only drives a load.
 SEARCH = """\
 cal search through the logic
 {common}
-vclk clk_a 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
-vrst rst_a 0 pwl(0 0 100n 0 101n {vdd})
-vload load_a 0 0
-.model to_logic adc_bridge in_low={half} in_high={half}
-aclk [clk_a rst_a load_a load_a load_a load_a load_a load_a] [clk rst_n cfg_load cfg4 cfg3 cfg2 cfg1 cfg0] to_logic
+.param reset_at = {reset_at}
 .model sar d_cosim simulation="ivlng" sim_args=["./sar.vvp"]
-asar [cfg4 cfg3 cfg2 cfg1 cfg0 cfg_load hit_d rst_n clk] [done settle_d cal_d code4 code3 code2 code1 code0] sar
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-aout [done settle_d cal_d code4 code3 code2 code1 code0] [done_a settle_l cal_l c4_l c3_l c2_l c1_l c0_l] to_analog
-rdrv_settle settle_l settle 1k
-.model hit_bridge adc_bridge in_low={half} in_high={half}
-ahit [hit] [hit_d] hit_bridge
+.include "{root}/benches/lib/logic.spice"
+rload_settle settle_l 0 1k
 .control
 save v(done_a) v(c4) v(c3) v(c2) v(c1) v(c0) v(xrig.xch.vth) v(out)
 tran 2n {end}
@@ -78,7 +71,6 @@ vc2 c2_l 0 {{b2*{vdd}}}
 vc1 c1_l 0 {{b1*{vdd}}}
 vc0 c0_l 0 {{b0*{vdd}}}
 vcal cal_l 0 {{calv*{vdd}}}
-rdrv_settle settle 0 1k
 iq in 0 pwl(0 0 {at0:.6g} 0 {at1:.6g} {{qe*{electron}/tw}} {at2:.6g} {{qe*{electron}/tw}} {at3:.6g} 0)
 .end
 """
@@ -91,16 +83,17 @@ class CalError(RuntimeError):
 def deck_text(template, root, header, netlist, vdd, **extra):
     fixtures = "\n".join(f'.include "{root / name}"' for name in FIXTURES)
     common = COMMON.format(header=header, netlist=netlist, fixtures=fixtures, vdd=vdd, vthr_mv=VTHR_MV)
-    return template.format(common=common, vdd=vdd, half=vdd / 2, electron=ELECTRON_C, **extra)
+    return template.format(common=common, root=root, vdd=vdd, electron=ELECTRON_C, **extra)
 
 
 def run_search(root, folder, header, netlist, vdd):
-    """The SAR search in a batch ngspice run; returns the code, and vth and out at the start."""
+    """The SAR search in a batch ngspice run; returns the code, vth at the start and out at the first vote."""
     link = folder / "sar.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(root / "build/logic/trim_sar_short.vvp")
-    end = 100e-9 + (SEARCH_CYCLES + 20) * CLOCK_S
-    (folder / "search.sp").write_text(deck_text(SEARCH, root, header, netlist, vdd, end=f"{end:.4g}"))
+    end = RESET_AT_S + (SEARCH_CYCLES + 20) * CLOCK_S
+    text = deck_text(SEARCH, root, header, netlist, vdd, reset_at=f"{RESET_AT_S:.4g}", end=f"{end:.4g}")
+    (folder / "search.sp").write_text(text)
     with open(folder / "search.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     failed = [line for line in (folder / "search.log").read_text(errors="replace").splitlines() if FAILURE.search(line)]
@@ -110,7 +103,8 @@ def run_search(root, folder, header, netlist, vdd):
     if not signals["done"][-1] > vdd / 2:
         raise CalError("the search did not finish")
     code = int(decode([signals[name][-1] for name in CODE_BITS], vdd / 2))
-    return code, signals["vth"][0], signals["out"][0]
+    first_vote = value_at(time, signals["out"], RESET_AT_S + FIRST_VOTE_CYCLE * CLOCK_S)
+    return code, signals["vth"][0], first_vote
 
 
 class Steps:
@@ -155,7 +149,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    code, vth_search, _ = run_search(root, folder, header, netlist, vdd)
+    code, vth_search, out_first_vote = run_search(root, folder, header, netlist, vdd)
     print(f"code = {code}")
 
     deck = folder / "steps.sp"
@@ -164,9 +158,13 @@ def main():
     steps = Steps(folder, deck, vdd)
     # the search starts from the bridges' idle levels: code 0 and CAL low
     steps.set_code(0, VTHR_MV)
-    vth_steps, _ = steps.operating_point()
+    vth_steps, out_steps = steps.operating_point()
     if abs(vth_steps - vth_search) > 20e-6:
         raise CalError(f"the step deck is not the search deck's sample: vth {vth_steps:.6f} against {vth_search:.6f} V")
+    moved = out_first_vote - out_steps
+    print(f"first_vote_mv = {moved * 1e3:.3f}")
+    if abs(moved) > FIRST_VOTE_LIMIT_V:
+        raise CalError(f"OUT at the first vote lies {moved * 1e3:.2f} mV off OUT at the threshold steps")
 
     thr = threshold(steps, code, VTHR_MV, 1000.0)
     pre = threshold(steps, 16, RANGE_VTHR_MV, RANGE_VTHR_MV / VTHR_MV * thr)

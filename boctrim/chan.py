@@ -4,24 +4,40 @@ import os
 
 import numpy as np
 
-from boctrim.waveform import CODE_BITS, crossings, decode, read_wrdata, run_post, value_at
+from boctrim.waveform import CODE_BITS, MeasureError, crossings, decode, read_wrdata, run_post, value_at
 
-COLUMNS = ["hit", "done", "c4", "c3", "c2", "c1", "c0", "out", "out_ref", "supply"]
+COLUMNS = ["hit", "done", "c4", "c3", "c2", "c1", "c0", "out", "supply"]
 RESET_RELEASE_S = 2e-6
 CLOCK_S = 20e-9
 FIRST_VOTE_CYCLE = 1024 + 64
-HIT_TIMES_S = (60e-6, 64e-6, 68e-6)
+HIT_TIMES_S = (58e-6, 64e-6, 70e-6)
 HIT_WINDOW_S = 4e-6
-BASELINE_LIMIT_V = 0.4e-3
+LSB_V = 0.8e-3
+FIRST_VOTE_LIMIT_V = LSB_V / 2
+AFTER_HIT_S = 4e-6
+BASELINE_SPAN_S = (1e-6, 0.1e-6)
 
 
 def code_at(time, signals, when, level):
     return int(decode([value_at(time, signals[name], when) for name in CODE_BITS], level))
 
 
+def mean_between(time, signal, start, end):
+    inside = (time >= start) & (time <= end)
+    if not start >= time[0] or not end <= time[-1] or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{start * 1e6:g} to {end * 1e6:g} us lies outside the run")
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def baseline_before(time, out, when):
+    """Mean of OUT over the microsecond before a time, less the last 100 ns."""
+    return mean_between(time, out, when - BASELINE_SPAN_S[0], when - BASELINE_SPAN_S[1])
+
+
 def evaluate(time, signals):
     """The bench's figures, with each error named."""
     level = 0.5 * value_at(time, signals["supply"], time[-1])
+    out = signals["out"]
     errors = []
 
     done_rises, _ = crossings(time, signals["done"], level)
@@ -37,28 +53,39 @@ def evaluate(time, signals):
     extra = np.count_nonzero((rises >= quiet_start) & (rises < HIT_TIMES_S[0]))
     if extra:
         errors.append(f"{extra} pulses with no charge")
-    tot = []
+
+    # the baseline before the first hit stands for the settled value
+    first_vote = RESET_RELEASE_S + FIRST_VOTE_CYCLE * CLOCK_S
+    settled = baseline_before(time, out, HIT_TIMES_S[0])
+    first_vote_error = value_at(time, out, first_vote) - settled
+    if abs(first_vote_error) > FIRST_VOTE_LIMIT_V:
+        errors.append(f"baseline {first_vote_error * 1e3:.2f} mV off its settled value at the first vote")
+
+    tot, after_hit = [], []
     for start in HIT_TIMES_S:
         rise = rises[(rises >= start) & (rises < start + HIT_WINDOW_S)]
         fall = falls[(falls >= start) & (falls < start + HIT_WINDOW_S)]
         if len(rise) != 1 or len(fall) != 1 or fall[0] <= rise[0]:
             errors.append(f"hit at {start * 1e6:g} us gave {len(rise)} rises and {len(fall)} falls")
             tot.append(np.nan)
-        else:
-            tot.append(fall[0] - rise[0])
+            after_hit.append(np.nan)
+            continue
+        tot.append(fall[0] - rise[0])
+        moved = value_at(time, out, fall[0] + AFTER_HIT_S) - baseline_before(time, out, start)
+        after_hit.append(moved)
+        if abs(moved) > LSB_V:
+            errors.append(f"baseline {moved * 1e3:.2f} mV off 4 us after the hit at {start * 1e6:g} us")
 
-    first_vote = RESET_RELEASE_S + FIRST_VOTE_CYCLE * CLOCK_S
-    baseline_error = value_at(time, signals["out"], first_vote) - value_at(time, signals["out_ref"], first_vote)
-    if abs(baseline_error) > BASELINE_LIMIT_V:
-        errors.append(f"baseline {baseline_error * 1e3:.2f} mV off its settled value at the first vote")
-
-    return {
+    figures = {
         "errors": len(errors),
         "code": code,
         "done_us": (done_rises[0] - RESET_RELEASE_S) * 1e6 if done else np.nan,
-        "baseline_mv": baseline_error * 1e3,
+        "baseline_mv": first_vote_error * 1e3,
         "tot20_ns": tot[-1] * 1e9,
-    }, errors
+    }
+    for charge, moved in zip((2, 10, 20), after_hit):
+        figures[f"after{charge}_mv"] = moved * 1e3
+    return figures, errors
 
 
 def main(folder):

@@ -33,8 +33,9 @@ def power_up(folder, target):
     time, signals = read_wrdata(folder / "chan_wave.txt", chan.COLUMNS)
     code = decode([signals[name] for name in CODE_BITS], 0.5 * signals["supply"].max())
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    first_vote = chan.RESET_RELEASE_S + chan.FIRST_VOTE_CYCLE * chan.CLOCK_S
     upper.plot(time * 1e6, signals["out"] * 1e3, label="OUT")
-    upper.plot(time * 1e6, signals["out_ref"] * 1e3, "--", label="settled front end")
+    upper.axvline(first_vote * 1e6, color="gray", linestyle="--", label="first vote")
     upper.set_ylim(560, 700)
     upper.set_ylabel("mV")
     upper.legend(loc="upper right")

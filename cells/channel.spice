@@ -17,4 +17,5 @@ cw_in in vss 5f ; wire estimate, pad to csa gate
 cw_out out vss 8f ; wire estimate, csa to disc and krum
 cw_vth vth vss 6f ; wire estimate, replica to disc
 cw_sum sum vss 4f ; wire estimate, dac to replica
+cw_hit_in hit in 10a ; coupling estimate, hit runs to the servo hold beside in
 .ends channel

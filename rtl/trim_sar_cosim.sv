@@ -3,7 +3,8 @@
 // d_cosim sees one input and one output vector, most significant bit first
 module trim_sar_cosim #(
     parameter int WAIT_START = 1024,
-    parameter int SETTLE_CYCLES = 512
+    parameter int SETTLE_CYCLES = 512,
+    parameter int VOTE_CYCLES = 256
 ) (
     input  logic [8:0] in,
     output logic [7:0] out
@@ -11,7 +12,8 @@ module trim_sar_cosim #(
 
     trim_sar #(
         .WAIT_START(WAIT_START),
-        .SETTLE_CYCLES(SETTLE_CYCLES)
+        .SETTLE_CYCLES(SETTLE_CYCLES),
+        .VOTE_CYCLES(VOTE_CYCLES)
     ) sar (
         .clk(in[0]),
         .rst_n(in[1]),
