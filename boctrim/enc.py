@@ -16,7 +16,7 @@ SOURCES = (
     ("leakage", r"^xsens\.xmleak\."),
     ("neighbour", r"^xsens\."),
     ("discharge", r"^xkrum\.xcore\.xpair\.xmk_dis\."),
-    ("pair_tail", r"^xkrum\.xcore\.xpair\.xmk_(tail|tdiode|tref\d)\."),
+    ("pair_tail", r"^xkrum\.xcore\.xpair\.xmk_(tail|tdiode|trep|tref\d)\."),
     ("pair", r"^xkrum\.xcore\.xpair\.xmk_(ref|out)\."),
     ("krum_bias", r"^xkrum\.xcore\.xpair\."),
     ("servo_source", r"^xkrum\.xcore\.xservo\.xms_src\d\."),

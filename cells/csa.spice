@@ -7,11 +7,11 @@ xcore in in out ib_csa vdd vss csa_core
 
 * input and cascode
 xm_in n_casc gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; weak inversion, 12 uA
-xm_casn out vcasn n_casc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; gain, small drain cap
+xm_casn out vcasn_f n_casc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; gain, small drain cap
 
 * load
 xm_casp out ib_csa n_load vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; gate on the port
-xm_load n_load vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=2 ad=4.21 as=4.21 pd=29.6 ps=29.6 ; strong inversion, low gm
+xm_load n_load vbp_f vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=2 ad=4.21 as=4.21 pd=29.6 ps=29.6 ; strong inversion, low gm
 
 * bias, the port diode also sets the pmos cascode gate
 xm_port ib_csa ib_csa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; vsg near 1.1 v
@@ -20,9 +20,14 @@ xm_casn_ref vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29
 xm_load_mir vbp vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copies vcasn branch
 xm_load_ref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load over 40
 
-* bias filters to vss, the load diode charges its gate fast at power-up
-xc_vcasn vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; about 0.5 pF
-xc_vbp vss vbp vss vss sky130_fd_pr__nfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; about 3 pF
+* bias filters
+* The load gate sits only about 0.25 V above the threshold of an nfet, so its capacitor
+* is a pfet to vdd, which stays inverted. Each line has a poly resistor ahead of its
+* capacitor, so the diode noise is filtered near 50 kHz rather than at the diode's own gm.
+xr_vcasn vcasn vcasn_f vss sky130_fd_pr__res_high_po w=0.35 l=500 ; about 0.5 Mohm
+xc_vcasn vss vcasn_f vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; about 0.5 pF
+xr_vbp vbp vbp_f vss sky130_fd_pr__res_high_po w=0.35 l=500 ; about 0.5 Mohm
+xc_vbp vdd vbp_f vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; about 3 pF
 
 * feedback capacitor, 10 fF
 xc_f out in sky130_fd_pr__cap_mim_m3_1 w=2.085 l=2.085

@@ -10,19 +10,42 @@ xservo servo out vref hit cal settle ib_servo vdd vss krum_servo
 
 .subckt krum_pair in out vref ib_krum vdd vss
 
-* discharge reference, 20 nA units
-xmk_port0 ib_krum ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched unit
-xmk_port1 ib_krum ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched unit
-xmk_dis in ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sets i_dis
-xmk_tref0 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched unit
-xmk_tref1 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched unit
+* reference, 40 nA from the bias in three units
+* Every source here is one long device, because a stack of long devices has slow inner
+* nodes and its top device then makes the full weak-inversion noise at the signal frequencies.
+xmk_port0 ib_krum ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long for low gm and noise
+xmk_port1 ib_krum ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmk_port2 ib_krum ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xck_port ib_krum vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; filters the reference, starts on
 
-* pair, 40 nA tail
-xmk_tdiode n_tail n_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches tail
-xmk_tail k_src n_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small drain cap
-xmk_tfilter vss n_tail vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; about 0.3 pF, tail noise
-xmk_out vdd out k_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small source node cap
-xmk_ref in vref k_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the out side
+* discharge source, 15 nA into in, gate line filtered
+xrk_dis ib_krum g_dis vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; about 1 Mohm
+xck_dis vdd g_dis vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.8 pF to vdd
+xmk_dis in g_dis vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=17.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a unit shortened for 15 nA
+
+* tail, 40 nA, low saturation voltage
+* The reference diode works through a replica of the pair, so its drain sits at the
+* common source and the tail copies it without the drain-voltage error of weak inversion.
+xmk_tref0 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the reference
+xmk_tref1 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmk_tref2 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmk_tdiode k_rep n_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to the tail
+xmk_trep n_tail vref k_rep k_rep sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; both pair halves, own p-well
+xmk_tail k_src n_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion, vdsat near 0.1 v
+xck_tail vdd n_tail vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.8 pF to vdd, starts on
+
+* pair in an isolated p-well, bodies on the common source
+xmk_ref in vref k_src k_src sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 30 um2, short for a fast return
+xmk_out d_out out k_src k_src sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 30 um2, short for a fast return
+cw_well k_src vss 10f ; estimate, p-well to deep n-well
+
+* out-side cascode, holds d_out at the level of in, so the pair splits evenly
+xmk_cout vdd v_cas d_out vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as its replica
+xmk_cfeed0 v_cas ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about 27 nA
+xmk_cfeed1 v_cas ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmk_crep v_cas v_cas lvl vss sky130_fd_pr__nfet_01v8 w=1.33 l=1 ad=0.386 as=0.386 pd=3.24 ps=3.24 ; density of the cascode
+xmk_lvl lvl lvl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; vgs near the csa input
+xck_cas vss v_cas vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; about 0.2 pF
 .ends krum_pair
 
 .subckt krum_servo servo out vref hit cal settle ib_servo vdd vss

@@ -189,7 +189,42 @@ Unbalanced Krummenacher pair
    tail mirror also ran 10% low (36 nA) for the same reason. Drain cascodes with their gates on
    VREF balanced the pair (20.6/20.6 nA) and a self-cascoded tail diode gave 41 nA, but after the
    supply ramp OUT then settled 25 mV above VREF and the search railed at code 31, and the cascode
-   pole cost 6 deg of CSA margin and 15 ns of peaking. Neither change is in. Open.
+   pole cost 6 deg of CSA margin and 15 ns of peaking. The pair now has a cascode on the out side
+   only, whose gate comes from a replica stack that holds the drain within 10 mV of IN, and the tail
+   diode works through a replica of the pair so that its drain sits at the common source. I_dis is
+   19.9 nA at all three corners with OUT forced to VREF. A cascode on the IN side was not used,
+   because at ff_hot the window between the pair's saturation and the cascode's own is under
+   20 mV (common source 0.27 V, IN 0.52 V).
+
+Slow return of a large pair
+   With 10/3 pair devices the IN-side current lagged OUT by 45 deg at 3.7 MHz, and csa_ac gave
+   10 deg of margin with a 70 ns peak at tt. The lag scales with the square of L (2/1 gave none
+   below 100 MHz, 15/2 gave 5 MHz), not with the source-node capacitance, which a compensating
+   capacitor from OUT did not move. The pair is 30/1, which lags 45 deg near 12 MHz.
+
+Stacked current sources
+   The discharge source as a stack of six 0.75/15 pfets made 1.3 times the shot noise of 15 nA at
+   5 MHz. The inner nodes of a long stack cannot follow at the signal frequencies, so the top
+   device works as a weak-inversion source. One 0.5/17.5 device makes 0.7 of the shot noise.
+   Every source of the pair is now a single long device.
+
+Discharge width across a model bin
+   A 0.58/20 discharge device next to 0.5/20 reference units gave 12.2 nA at tt and 8.0 nA at
+   ss_cold, because the two widths fall in different model bins. The discharge is now a 0.5-wide
+   unit shortened to 17.5 um, which gives 14.9 to 15.2 nA at the three corners.
+
+Noise of a large pair
+   The 30/1 pair puts a source-node capacitance near 150 fF (gate to body, with the bodies on the
+   common source), so above about 1 MHz the IN-side device's noise no longer splits between the
+   two drains and reaches IN whole. The model also gives these weak-inversion nfets about 2.1
+   times the shot noise. The pair then adds 123 e- at tt against 74 e- for the first 1/0.5 pair,
+   and the ENC is 265 e- at tt, 244 at ss_cold and 283 at ff_hot. A 60/0.5 pair returned faster
+   (44 ns peak, 80 deg) but lowered the peak by 30%, which raised the ENC to 297 e-, because the
+   series noise dominates. Open.
+
+Peaking at ff_hot
+   The 30/1 pair gives a 58.5 ns peak at ff_hot (49.6 at tt, 41.4 at ss_cold), because the pair's
+   transconductance per current falls with temperature. Open.
 
 Reference front end on a floating VREF
    After the channel, sensor and references moved into one bench subcircuit, the chan bench's
