@@ -78,17 +78,25 @@ Slow first cut
    difference current had to swing a 20 fF node by 0.45 V. It was rebuilt as a resistor-loaded
    preamplifier (gain about 6), a second stage with a swing-limiting resistor and a gain stage at
    the mirror's current density: 55 ns leading and 96 ns trailing at tt. Both are still above the
-   30 ns aimed for. The trailing delay adds a constant of about 95 ns to every ToT.
+   30 ns aimed for. The trailing delay adds a constant of about 95 ns to every ToT. The present
+   stages (28 um2 pair, 380 kOhm loads) take 50 ns leading and 64 ns trailing at 10 mV overdrive
+   at tt.
 
 Discriminator offset
-   The rebuilt discriminator has an offset sigma of 1.80 mV over 20 samples at tt, against the
-   1.7 mV budget. The first stage alone gives about 1.2 mV and the later stages add about 1.3 mV
-   divided by its gain of 6. A gain near 9 gave 1.62 mV but 75 ns leading delay and missed a 9 mV
-   pulse, so it was not kept. Open.
+   The first rebuild (192/0.25 pair) had an offset sigma of 1.80 mV over 20 samples at tt. The
+   smaller 112/0.25 pair gives 2.19 mV over the same 20 samples (own DC sweep of the trip point,
+   mean -0.21 mV), against the 1.7 mV budget. The pair alone accounts for about 1.5 mV (200 pairs
+   of the same area at 0.5 uA a device, 24 um2 gave 1.66 mV whatever the length from 0.25 to
+   0.5 um). The rest comes from the gain stage and the mirror, whose 1/2 devices are referred to
+   the input through the clamped second stage and a first-stage gain of only 4.7. Mirror and gain
+   devices of 2/4 halve their mismatch but slowed the leading delay at 10 mV from 50 to 70 ns and
+   the trailing one from 64 to 103 ns (disc bench, tt), so they were not kept. Open.
 
 Tail headroom at ss_cold
    A pair with L of 0.5 um or more left the tail about 40 mV at ss_cold with VTH at VREF + 60 mV,
-   because |Vtp| of this kit rises steeply with L. The pair is 192/0.25, which leaves 0.2 V.
+   because |Vtp| of this kit rises steeply with L. The pair is 112/0.25, which leaves 0.17 V with
+   both inputs at 0.66 V at ss_cold. At 0.5 uA a device and ss_cold, Vsg is 0.77 V at L = 0.25 um
+   and 0.86 V at L = 0.35 um.
 
 Systematic offset of a plain second stage
    A five-transistor second stage into an inverter gave 3.5 to 6 mV of systematic offset, because
@@ -99,6 +107,21 @@ Rejected discriminator variants
    Degenerated diode loads sat at 0.93 V with a 20 ns pole and 70 ns delay. A cross-coupled latch
    after the preamplifier had large nodes (250 ns) and 2.5 mV offset. A preamplifier gain near 9
    gave 1.62 mV offset but 75 ns leading and 117 ns trailing delay.
+
+   Two resistor-loaded stages (1 uA and 0.5 uA) into a symmetrical OTA and two inverters drew
+   2.05 uA and took 75 ns leading and 70 ns trailing at 10 mV (disc bench, tt). The first stage
+   had a gain of 4 with its pole at 10 MHz, and the second stage's 600 kOhm loads added another.
+   With the chosen stages, a clamp of 1 or 1.5 MOhm slowed o2 (64 ns leading at 10 mV), a clamp
+   of 330 kOhm left too little drive on the gain stage (161 ns trailing at 2 mV), and a 500 nA
+   gain stage fed by a 1 uA first stage was no faster (50 ns leading, 113 ns at 2 mV) at 2.12 uA.
+
+Pulse at 2 mV overdrive
+   No variant tried (up to 2.12 uA) fires on a 1000 e- pulse (20 ns rise, 60 ns
+   return) that peaks 2 mV above the threshold, at any corner (disc bench). Filtered by one pole
+   of 5 ns, the pulse's 11 mV peak above the baseline falls to 9.9 mV, and by 10 ns to 8.8 mV,
+   below the 9 mV threshold (numerical filter of the bench's pulse shape). The first stage's pole
+   is at 11 MHz (about 14 ns, AC at tt), so the poles before the decision would have to be several
+   times faster, which at these node capacitances needs more first-stage current. Open.
 
 Replica and trim DAC
 --------------------
