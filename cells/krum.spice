@@ -27,106 +27,169 @@ xmk_ref in vref k_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 
 .subckt krum_servo servo out vref hit cal settle ib_servo vdd vss
 
-* servo reference, 20 nA units
+* reference, 20 nA units
 xms_port0 ib_servo ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
 xms_port1 ib_servo ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
 xms_port2 ib_servo ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
 xms_port3 ib_servo ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
 xms_port4 ib_servo ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
-xms_max0 s_lim ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; full scale at power-up
-xms_max1 s_lim ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; full scale at power-up
-xms_max2 s_lim ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; full scale at power-up
-xms_nref n_ref ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_nfeed n_ref ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_nd n_ref n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gates, fast start
 
-* nmos reference, 5 nA units
-xms_nd0 n_ref n_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
-xms_nd1 n_ref n_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
-xms_nd2 n_ref n_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
-xms_nd3 n_ref n_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
-xms_ped servo n_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 nA pedestal
+* input low-pass, a pass device in weak inversion
+* The pass device is the filter resistor (about 1.3 Mohm) and also limits the current into
+* v_filt to about 20 nA, so a hit moves v_filt by well under a millivolt before hit rises.
+xms_pass out v_gate v_filt vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the replica, little dibl
+xcs_filt v_filt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pf, 0.4 us with the pair gate
+xms_rfeed v_bias ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_rep v_bias v_bias vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; replica of the pass device
+xms_rsink vref n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; returns the replica current
+xcs_bias v_bias vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pf, charge for the pass gate
 
-* slow transconductor, pmos pair so that out may rise to vdd, tail bounded for the hit
-xms_t0 o_src ib_servo o_t1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; stack for 2.6 nA
-xms_t1 o_t1 ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; stack for 2.6 nA
-xms_pref o_ld vref o_src o_well sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quiet well, small load on out
-xms_pout v_hold out o_src o_well sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quiet well, small load on out
+* pass gate: v_bias to track, vss to hold, vdd while settle is high
+xms_gb v_gate track_n v_bias vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
+xms_gd v_gate settle_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
+xms_gz v_gate hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
 
-* The pair bodies sit on a well node that a follower from vref holds near o_src. With the
-* bodies on o_src, the gate-to-body capacitance of the out device pushed a hit's rising
-* edge through the mirror into the hold node (44 mV, 7 nA of drift within 1 us).
-xms_well o_well vref vss o_well sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; wide, so o_well sits near o_src
-xms_wfeed o_well ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 nA
-xcs_well o_well vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pF
+* transconductor tail, 40 nA, four times that while settle is high
+xms_tail0 pair_src n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
+xms_tail1 pair_src n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
+xms_boost0 boost n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
+xms_boost1 boost n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
+xms_boost2 boost n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
+xms_boost3 boost n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
+xms_boost4 boost n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
+xms_boost5 boost n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
+xms_bsw pair_src settle_b boost vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch, little drop
 
-* While settle is high the common source is tied to o_well, so the tail stack sits near its
-* working point when out swings low at power-up and needs no slow recovery afterwards.
-xms_hold_src o_src settle_n o_well vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch
+* transconductor, nmos pair in its own p-well
+xms_pin v_hold v_filt pair_src pair_src sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 40 um2 for offset, weak inversion
+xms_pref m_diode vref pair_src pair_src sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 40 um2 for offset, weak inversion
+xms_ld m_diode m_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 40 um2 for offset
+xms_lo v_hold m_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 40 um2 for offset
 
-* The mirror is cascoded because the nfet output conductance in weak inversion
-* turns the drain difference between o_ld and v_hold into an offset. Its gates are
-* small, because o_ld charges at a few nA after power-up and a larger mirror was still
-* moving when the first vote was taken.
-xms_cld o_ld v_casn m_ref vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror cascode
-xms_clo v_hold v_casn m_out vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror cascode
-xms_ld m_ref o_ld vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate
-xms_lo m_out o_ld vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate
-xms_cbias v_casn v_casn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high vgs, cascode gate
-xms_cfeed v_casn ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 nA
+* hold capacitor to vdd with a zero resistor
+* The resistor adds phase lead at the crossover and lets v_hold step at once when out
+* crosses vref at power-up. Half of it is shorted while settle is high, or the boosted
+* loop's gain above the zero would cross over near 1 MHz.
+xrh_zero0 v_hold v_zero vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; 1 Mohm
+xrh_zero1 v_zero v_cap vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; 1 Mohm
+xms_zsn v_zero settle_b v_cap vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
+xms_zsp v_zero settle_n v_cap vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
+xch_hold v_cap vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; about 0.5 pf, 2 to 5 us loop
 
-* fast transconductor, on the hold node only while settle is high
-* It has its own pair and mirror, so the slow one keeps its bias and balance when settle
-* falls. The hold switch opens before the tail switch, so the fast mirror dumps its charge
-* on its own output and not on the hold node.
-xmf_tail f_tail ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; about 260 nA
-xmf_tsw f_src settle_late_n f_tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tail switch
-xmf_pref f_ld vref f_sref f_src sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small load on out
-xmf_pout f_out out f_sout f_src sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small load on out
+* servo source, limited to 40 nA
+xms_max0 s_lim ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_max1 s_lim ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+* Ten short segments rather than one long device: the internal nodes of longer segments
+* raised the stack's noise above 1 MHz to 0.6 to 1.2 of 2qI.
+xms_src0 src1 v_hold s_lim vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, 30 um in all
+xms_src1 src2 v_hold src1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, 30 um in all
+xms_src2 src3 v_hold src2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, 30 um in all
+xms_src3 src4 v_hold src3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, 30 um in all
+xms_src4 src5 v_hold src4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, 30 um in all
+xms_src5 src6 v_hold src5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, 30 um in all
+xms_src6 src7 v_hold src6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, 30 um in all
+xms_src7 src8 v_hold src7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, 30 um in all
+xms_src8 src9 v_hold src8 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, 30 um in all
+xms_src9 servo v_hold src9 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, 30 um in all
 
-* degeneration sets the fast loop crossover near 300 kHz and keeps the slew current
-xrf_ref f_src f_sref vss sky130_fd_pr__res_high_po w=0.35 l=150 ; about 150 kOhm
-xrf_out f_src f_sout vss sky130_fd_pr__res_high_po w=0.35 l=150 ; about 150 kOhm
-xmf_cld f_ld v_casn f_mref vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; low vgs, mirror headroom
-xmf_clo f_out v_casn f_mout vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; low vgs, mirror headroom
-xmf_ld f_mref f_ld vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror load
-xmf_lo f_mout f_ld vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror load
+* settle only: equal bleeds on both pair drains keep the mirror on when out rails
+xms_bld bleed_d n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_bldsw m_diode settle_b bleed_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch
+xms_blo bleed_o n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_blosw v_hold settle_b bleed_o vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch
 
-* hold switch, transmission gate with half-area dummies on the hold side
-xmf_swn f_out settle_p v_hold vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; hold switch, long for low leakage
-xmf_swp f_out settle_n v_hold vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; hold switch, long for low leakage
-xmf_dn v_hold settle_n v_hold vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half-area dummy
-xmf_dp v_hold settle_p v_hold vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half-area dummy
+* settle only: start-up injector
+* A 1:128 width ratio steers this pair to the vref side, so it drives its 200 nA straight
+* into in only while out is far above vref at power-up and is idle near balance.
+xms_jtail0 inj_t n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_jtail1 inj_t n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_jtail2 inj_t n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_jtail3 inj_t n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_jtail4 inj_t n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_jtail5 inj_t n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_jtail6 inj_t n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_jtail7 inj_t n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_jtail8 inj_t n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_jtail9 inj_t n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_jsw inj_src settle_b inj_t vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch
+xms_jin inj_g v_filt inj_src vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; narrow side
+xms_jref0 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref1 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref2 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref3 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref4 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref5 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref6 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref7 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref8 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref9 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref10 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref11 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref12 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref13 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref14 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jref15 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wide side
+xms_jd inj_g inj_g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate, fast
+xms_jout servo inj_g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small drain on in
+xms_joff inj_g settle_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; holds the output off
 
-* hold capacitor to vss, so the servo starts on
-xch_hold v_hold vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; about 0.6 pF
+* settle only: anti-windup clamp
+* A replica of the servo source at 80 nA sets c_ref, and the follower keeps v_hold from
+* falling far below it while out is high at power-up.
+xmc_rep0 c_rep1 c_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
+xmc_rep1 c_rep2 c_ref c_rep1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
+xmc_rep2 c_rep3 c_ref c_rep2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
+xmc_rep3 c_rep4 c_ref c_rep3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
+xmc_rep4 c_rep5 c_ref c_rep4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
+xmc_rep5 c_rep6 c_ref c_rep5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
+xmc_rep6 c_rep7 c_ref c_rep6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
+xmc_rep7 c_rep8 c_ref c_rep7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
+xmc_rep8 c_rep9 c_ref c_rep8 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
+xmc_rep9 c_ref c_ref c_rep9 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
+xmc_sink0 c_sw n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xmc_sink1 c_sw n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xmc_sink2 c_sw n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xmc_sink3 c_sw n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xmc_ssw c_ref settle_b c_sw vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch
+xmc_feed c_fsw ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xmc_fsw c_gate settle_n c_fsw vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch
+xmc_diode c_gate c_gate c_ref vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the clamp
+xmc_off c_gate settle_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; clamp off after settling
+xmc_clamp vdd c_gate v_hold vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; follower
 
-* anti-windup clamp, settle only
-* A replica of the servo source at about 80 nA sets v_clamp, and the clamp follower keeps
-* the hold node from falling far below it while in charges at power-up. Without it the
-* hold node ran to vss and in overshot when out came into range.
-xmc_rep0 c_gate v_clamp c_rep1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; servo source replica
-xmc_rep1 c_rep1 v_clamp c_rep_src vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; servo source replica
-xmc_rep_sw c_rep_src settle_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica off after settling
-xmc_diode c_gate c_gate v_clamp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; follower replica
-xmc_feed_sw c_feed settle_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off after settling
-xmc_feed0 c_ref ib_servo c_feed vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 nA
-xmc_feed1 c_ref ib_servo c_feed vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 nA
-xmc_feed2 c_ref ib_servo c_feed vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 nA
-xmc_feed3 c_ref ib_servo c_feed vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 nA
-xmc_nd c_ref c_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate, fast start
-xmc_sink v_clamp c_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 80 nA
-xmc_off c_gate settle_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clamp off after settling
-xmc_clamp vdd c_gate v_hold vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak, little leakage near balance
+* hold timer, about 2.5 us, so that a stuck hit cannot freeze the servo
+xms_tfeed t_feed ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_tsw t_cap hit_n t_feed vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
+xms_tclr t_cap hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
+xct_timer t_cap vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 60 ff
+xms_tmp timeout_n t_cap vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; slow input, longer
+xms_tmn timeout_n t_cap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; slow input, longer
+xms_tbp timeout timeout_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
+xms_tbn timeout timeout_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
 
-* servo source, strong inversion for low noise, limited to 60 nA
-xms_src0 servo v_hold n_src1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, small gate
-xms_src1 n_src1 v_hold s_lim vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, small gate
-
-* settle buffers, the tail switch follows through a slow inverter
-xms_inv0p settle_n settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
-xms_inv0n settle_n settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
-xms_inv1p settle_p settle_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
-xms_inv1n settle_p settle_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
-xms_inv2p settle_late_n settle_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; slow edge
-xms_inv2n settle_late_n settle_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; slow edge
-xms_delay settle_late_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 50 fF, sets the delay
+* hold is hit and not (cal or settle or timeout)
+* Every gate on the hit path is short, because each nanosecond before the hold costs about
+* 1 mV.us of filter input during a 20 fC hit.
+xms_hip hit_n hit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
+xms_hin hit_n hit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
+xms_hp0 hold_p0 hit_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four in series
+xms_hp1 hold_p1 cal hold_p0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four in series
+xms_hp2 hold_p2 settle hold_p1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four in series
+xms_hp3 hold timeout hold_p2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four in series
+xms_hn0 hold hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
+xms_hn1 hold cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
+xms_hn2 hold settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
+xms_hn3 hold timeout vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
+xms_tp0 track_p0 hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
+xms_tp1 track settle track_p0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
+xms_tn0 track hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
+xms_tn1 track settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
+xms_tip track_n track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
+xms_tin track_n track vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
+xms_sip settle_n settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
+xms_sin settle_n settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
+xms_sbp settle_b settle_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
+xms_sbn settle_b settle_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
 .ends krum_servo
