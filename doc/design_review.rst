@@ -100,3 +100,60 @@ A second reading of the plan found two cases in the power-up sequence. Both held
      - A load skips only the search. SETTLE has its own counter from reset, and DONE rises only
        after SETTLE has ended.
      - logic bench (load 10 cycles after reset)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a netlist and from the waveforms of its sign-off run (schematic, tt, 20
+cal samples, chan at three corners). Six faults were found. Each is listed with the run that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - The search ran on a moving baseline. In cal, OUT stood 9 to 18 mV above its settled value
+       at the first vote and drifted 2 to 14 mV during the search, so 11 of 20 samples ended at
+       code 30 or 31. The boost came from a second transconductor with its own offset, released
+       before it had settled, and the slow loop then needed about 22 us to recover.
+     - The servo keeps one transconductor in both modes and boosts its tail. Its normal loop is
+       fast enough to absorb the kick at the end of the boost before the first vote, because a
+       hit no longer disturbs it (C6). cal searches from the settled state in which it measures
+       and fails a sample whose OUT at the first vote and at the steps differ by more than half
+       an LSB.
+     - cal (first_vote_mv), chan and chan0 at every corner (baseline at the first vote)
+   * - C2
+     - The pre-trim spread was three times too wide for the trim. Settled OUT minus VREF had a
+       sigma of 12.7 mV against a reach of -12.8 to +12 mV, because the servo's pair (1x4 um2) and
+       mirror (1x1 um2) were tiny.
+     - Servo pair and mirror of about 40 um2 a device.
+     - cal (pre_e, range_e), trim_cover goal
+   * - C3
+     - ENC was 257 e- at tt. The current sources at IN ran in weak or moderate inversion, the CSA
+       load had a high gm, and the peak was only 0.6 q/Cf.
+     - Sources at IN long and strongly inverted with filtered gate lines, a filtered CSA bias,
+       and enc prints its ENC split by source.
+     - enc at every corner
+   * - C4
+     - The CSA loop had 53 deg at tt and 45 deg at ff_hot, with 54 ns of peaking. The pair's
+       return (about 47 ns) sat on the CSA rise, and the discriminator's 192/0.25 pair loaded OUT.
+     - A smaller discriminator pair (112/0.25) and a crossover set by the CSA rather than a
+       longer return.
+     - csa_ac and enc at every corner
+   * - C5
+     - ToT of 20 fC was 1311 ns. The pair split 16/20 nA at balance because its drains sat at IN
+       and at VDD, and the discriminator took 78 ns at 5.5 mV of overdrive.
+     - A 30 um2 pair whose out-side drain a cascode holds at the level of IN, so I_dis is the
+       half tail. VTHR is set from the measured gain with margin for the discriminator's
+       overdrive.
+     - chan (tot20_ns), tot, disc (delays at 2 and 10 mV)
+   * - C6
+     - A 20 fC hit left the baseline 6.6 mV low, recovering at 0.2 mV/us, because the servo
+       integrated the whole pulse.
+     - The servo input is sampled and held while HIT is high after calibration.
+     - chan (baseline 4 us after each hit)
