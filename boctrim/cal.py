@@ -17,7 +17,7 @@ CLOCK_S = 20e-9
 RESET_AT_S = 100e-9
 FIRST_VOTE_CYCLE = 64 + 64
 SEARCH_CYCLES = 64 + 5 * (64 + 8)
-VTHR_MV = 9.0
+VTHR_MV = 5.0
 RANGE_VTHR_MV = 45.0
 LSB_MV = 0.8
 FIRST_VOTE_LIMIT_V = LSB_MV / 2 * 1e-3
@@ -25,6 +25,8 @@ RESOLUTION_E = 10.0
 PULSE_AT_S = 0.1e-6
 STEP_END_S = 0.5e-6
 SPAN = 0.1
+# the discriminator fires on a short pulse about this far past VTH; it only sets the first guesses
+OVERDRIVE_MV = 3.0
 
 FIXTURES = ("cells/channel.spice", "benches/lib/sensor.spice", "benches/lib/refs.spice", "benches/lib/rig.spice",
             "benches/lib/drivers.spice")
@@ -167,9 +169,10 @@ def main():
         raise CalError(f"OUT at the first vote lies {moved * 1e3:.2f} mV off OUT at the threshold steps")
 
     thr = threshold(steps, code, VTHR_MV, 1000.0)
-    pre = threshold(steps, 16, RANGE_VTHR_MV, RANGE_VTHR_MV / VTHR_MV * thr)
-    low = threshold(steps, 0, RANGE_VTHR_MV, pre * (RANGE_VTHR_MV - 16 * LSB_MV) / RANGE_VTHR_MV, SPAN / 2)
-    high = threshold(steps, 31, RANGE_VTHR_MV, pre * (RANGE_VTHR_MV + 15 * LSB_MV) / RANGE_VTHR_MV, SPAN / 2)
+    electrons_per_mv = thr / (VTHR_MV + OVERDRIVE_MV)
+    pre = threshold(steps, 16, RANGE_VTHR_MV, electrons_per_mv * (RANGE_VTHR_MV + OVERDRIVE_MV))
+    low = threshold(steps, 0, RANGE_VTHR_MV, electrons_per_mv * (RANGE_VTHR_MV - 16 * LSB_MV + OVERDRIVE_MV), SPAN / 2)
+    high = threshold(steps, 31, RANGE_VTHR_MV, electrons_per_mv * (RANGE_VTHR_MV + 15 * LSB_MV + OVERDRIVE_MV), SPAN / 2)
     print(f"thr_e = {thr:.1f}")
     print(f"pre_e = {pre:.1f}")
     print(f"range_e = {high - low:.1f}")
