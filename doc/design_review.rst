@@ -157,3 +157,105 @@ covers it.
        integrated the whole pulse.
      - The servo input is sampled and held while HIT is high after calibration.
      - chan (baseline 4 us after each hit)
+
+Review of the front-end change
+------------------------------
+
+The rework of the servo and the Krummenacher pair changed the architecture, so the plan for it was
+read once more against the specification and the architecture alone, before it was built. The
+reviewer worked each case by hand and with single-device runs at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The servo transconductor had no room for its tail at ss_cold. A PMOS pair with its gates
+       at 0.6 V leaves the tail 0.07 to 0.17 V at 1.62 V, too little for the SETTLE boost, and
+       the hold node could not slew to its working point within SETTLE.
+     - serious
+     - An NMOS pair in its own p-well with its bodies on the common source. The tail keeps
+       0.16 V (0.12 V boosted) at ss_cold.
+     - chan and chan0 at ss_cold, base at every corner
+   * - F2
+     - A servo time constant of 6 to 29 us, not the 2 to 4 us planned, so the first vote could
+       fall on an unsettled baseline. The loop is C_hold/(gm_ota·gm_src·R_K), and a strongly
+       inverted source has little gm.
+     - serious
+     - A smaller hold capacitor (0.5 pF) with a zero resistor, a 40 nA transconductor tail and
+       cal searching from the settled state with SETTLE low.
+     - chan and chan0 (baseline at the first vote), cal (first_vote_mv)
+   * - F3
+     - Switching the servo input to VREF during a hit is no hold: the transconductor then drives
+       gm·Vos into the hold node for the whole hit, about 1 mV of baseline at 3 sigma.
+     - moderate
+     - The input is sampled instead. OUT reaches it through a low-pass, and the low-pass is
+       opened while HIT is high, so the input keeps the filtered pre-hit baseline.
+     - chan (baseline 4 us after each hit)
+   * - F4
+     - With HIT held high at rest after calibration (a trim scan at code 0), the held servo could
+       drift until OUT left the range of every code, and the pixel stayed dead.
+     - moderate
+     - A held input has no offset current to ramp on. A timer also releases the hold after
+       about 2.5 us, so a HIT that stays high cannot freeze the servo.
+     - not run as its own case; the timer is exercised by the 20 fC hit in chan
+   * - F5
+     - Switching the servo input to VREF dumps the input gate charge (56 to 63 fC) on VREF, a step
+       of several millivolts that every channel on VREF would see.
+     - moderate
+     - VREF is never switched. The replica that biases the input low-pass returns its own
+       current to VREF, so VREF carries no net current.
+     - chan (VREF behind 10 kOhm and 10 pF, as in every bench)
+   * - F6
+     - The Krummenacher tail keeps only 0.14 V at ss_cold once the body effect is counted.
+     - moderate
+     - Pair bodies on the common source (isolated p-well), a wide tail in weak inversion, no
+       degeneration.
+     - enc, tot and chan at ss_cold
+   * - F7
+     - The parallel noise at IN was budgeted at 2q x 20 nA but adds up to 2q x 25 nA or more,
+       which leaves no margin for the 200 e- row at the worst corner.
+     - serious
+     - No pedestal sink (the discharge source runs 5 nA below I_K/2), strongly inverted sources,
+       and the split printed by enc for every attempt.
+     - enc at every corner
+   * - F8
+     - Lengthening tau_K to move the pair's zero below the CSA crossover would cost peaking and
+       raise the parallel noise.
+     - moderate
+     - tau_K is chosen for noise and peaking, and the margin comes from a smaller load on OUT.
+     - csa_ac and enc at every corner
+   * - F9
+     - The cal search held the whole 128-vote SAR and about 40 bisection runs per sample, over
+       100 CPU-minutes a corner.
+     - moderate
+     - Four votes a bit in the cal build, the search from the settled state, and the clock in
+       the event domain.
+     - CI run time
+   * - F10
+     - A 40 um2 servo pair would give 2 to 4 mV of offset by scaling the first cut, not 1.1 mV.
+     - minor
+     - Measured on 20 samples before the channel was rejoined.
+     - cal (pre_e)
+   * - F11
+     - HIT now runs to krum beside IN. About 90 aF of coupling equals the 1000 e- threshold.
+     - minor
+     - A 10 aF coupling estimate from HIT to IN in the channel netlist.
+     - chan, tot
+   * - F12
+     - A hold capacitor to VSS under a source that works from VDD turns supply steps into
+       baseline steps.
+     - minor
+     - The hold capacitor goes to VDD, and the source gate has no separate filter.
+     - base, chan
+   * - F13
+     - The ENC split named parts that added up to 246 of 257 e-.
+     - minor
+     - enc prints every device's share in groups, with the rest as "other". The groups add up to
+       the total in quadrature, and the split fails otherwise.
+     - enc
