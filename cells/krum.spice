@@ -74,16 +74,15 @@ xms_gb v_gate track_n v_bias vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as
 xms_gd v_gate settle_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
 xms_gz v_gate hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
 
-* transconductor tail, 40 nA, four times that while settle is high
+* transconductor tail, 120 nA in every mode
+* The tail is never switched. A tail raised while settle was high moved the mirror node
+* by 0.1 V when it fell, and that charge kicked v_hold by about 60 mV.
 xms_tail0 pair_src n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
 xms_tail1 pair_src n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
-xms_boost0 boost n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
-xms_boost1 boost n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
-xms_boost2 boost n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
-xms_boost3 boost n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
-xms_boost4 boost n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
-xms_boost5 boost n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
-xms_bsw pair_src settle_b boost vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch, little drop
+xms_tail2 pair_src n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
+xms_tail3 pair_src n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
+xms_tail4 pair_src n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
+xms_tail5 pair_src n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the diode
 
 * transconductor, nmos pair in its own p-well
 xms_pin v_hold v_filt pair_src pair_src sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 40 um2 for offset, weak inversion
@@ -93,13 +92,9 @@ xms_lo v_hold m_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 p
 
 * hold capacitor to vdd with a zero resistor
 * The resistor adds phase lead at the crossover and lets v_hold step at once when out
-* crosses vref at power-up. Half of it is shorted while settle is high, or the boosted
-* loop's gain above the zero would cross over near 1 MHz.
-xrh_zero0 v_hold v_zero vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; 1 Mohm
-xrh_zero1 v_zero v_cap vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; 1 Mohm
-xms_zsn v_zero settle_b v_cap vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
-xms_zsp v_zero settle_n v_cap vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
-xch_hold v_cap vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; about 0.5 pf, 2 to 5 us loop
+* crosses vref at power-up.
+xrh_zero v_hold v_cap vss sky130_fd_pr__res_high_po w=0.35 l=1500 ; 1.5 mohm, lead near the crossover
+xch_hold v_cap vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; about 0.5 pf, 1 to 2 us loop
 
 * servo source, limited to 40 nA
 xms_max0 s_lim ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
@@ -116,12 +111,6 @@ xms_src6 src7 v_hold src6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.14
 xms_src7 src8 v_hold src7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, 30 um in all
 xms_src8 src9 v_hold src8 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, 30 um in all
 xms_src9 servo v_hold src9 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, 30 um in all
-
-* settle only: equal bleeds on both pair drains keep the mirror on when out rails
-xms_bld bleed_d n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
-xms_bldsw m_diode settle_b bleed_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch
-xms_blo bleed_o n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
-xms_blosw v_hold settle_b bleed_o vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch
 
 * settle only: start-up injector
 * A 1:128 width ratio steers this pair to the vref side, so it drives its 200 nA straight
@@ -157,30 +146,6 @@ xms_jref15 vdd vref inj_src vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 
 xms_jd inj_g inj_g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate, fast
 xms_jout servo inj_g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small drain on in
 xms_joff inj_g settle_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; holds the output off
-
-* settle only: anti-windup clamp
-* A replica of the servo source at 80 nA sets c_ref, and the follower keeps v_hold from
-* falling far below it while out is high at power-up.
-xmc_rep0 c_rep1 c_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
-xmc_rep1 c_rep2 c_ref c_rep1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
-xmc_rep2 c_rep3 c_ref c_rep2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
-xmc_rep3 c_rep4 c_ref c_rep3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
-xmc_rep4 c_rep5 c_ref c_rep4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
-xmc_rep5 c_rep6 c_ref c_rep5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
-xmc_rep6 c_rep7 c_ref c_rep6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
-xmc_rep7 c_rep8 c_ref c_rep7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
-xmc_rep8 c_rep9 c_ref c_rep8 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
-xmc_rep9 c_ref c_ref c_rep9 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the servo source
-xmc_sink0 c_sw n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
-xmc_sink1 c_sw n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
-xmc_sink2 c_sw n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
-xmc_sink3 c_sw n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
-xmc_ssw c_ref settle_b c_sw vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch
-xmc_feed c_fsw ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
-xmc_fsw c_gate settle_n c_fsw vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch
-xmc_diode c_gate c_gate c_ref vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the clamp
-xmc_off c_gate settle_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; clamp off after settling
-xmc_clamp vdd c_gate v_hold vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; follower
 
 * hold timer, about 2.5 us, so that a stuck hit cannot freeze the servo
 xms_tfeed t_feed ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit

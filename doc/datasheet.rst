@@ -53,7 +53,7 @@ Pins
    * - CODE[4:0], CAL, SETTLE
      - digital in
      - CMOS
-     - trim code, threshold select (VREF while high) and servo boost, from the controller
+     - trim code, threshold select (VREF while high) and servo start-up, from the controller
    * - CLK, RST_N
      - digital in
      - CMOS, 50 MHz
@@ -63,11 +63,12 @@ Calibration sequence
 --------------------
 
 RST_N low holds CAL high, CODE at 16 and SETTLE high. After RST_N rises, SETTLE stays high for
-512 cycles (10.24 us) and boosts the leakage servo so that the baseline settles after the supply
-ramp. The search starts after 1024 cycles. Each of the five bits, MSB first, is set on trial,
-left to settle for 64 cycles, and then voted on by the synchronized HIT on every second cycle of
-the next 256. The bit is kept when at least 64 of the 128 votes were high, because HIT high with
-CAL high means the threshold still lies below the baseline. DONE rises and CAL falls after the last
+512 cycles (10.24 us), in which the leakage servo's input filter is bypassed and its start-up
+injector charges IN, so that the baseline settles after the supply ramp. The search starts after
+1024 cycles. Each of the five bits, MSB first, is set on trial, left to settle for 64 cycles,
+and then voted on by the synchronized HIT on every second cycle of the next 256. The bit is kept
+when at least 64 of the 128 votes were high, because HIT high with CAL high means the threshold
+still lies below the baseline. DONE rises and CAL falls after the last
 bit, 2624 cycles (52.5 us) after reset.
 
 A configuration load (CFG_LOAD high for one cycle with CFG_CODE) writes the code, skips the search
@@ -84,7 +85,7 @@ and drops CAL. It never shortens SETTLE, and DONE waits for SETTLE to end.
      - wait from reset to the first bit (64 in the cal bench, which starts settled)
    * - SETTLE_CYCLES
      - 512 cycles
-     - servo boost after reset (16 in the cal bench)
+     - servo start-up after reset (16 in the cal bench)
    * - BIT_WAIT
      - 64 cycles
      - settling of each trial code

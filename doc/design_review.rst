@@ -121,11 +121,10 @@ covers it.
        at the first vote and drifted 2 to 14 mV during the search, so 11 of 20 samples ended at
        code 30 or 31. The boost came from a second transconductor with its own offset, released
        before it had settled, and the slow loop then needed about 22 us to recover.
-     - The servo keeps one transconductor in both modes and boosts its tail. Its normal loop is
-       fast enough to absorb the kick at the end of the boost before the first vote, because a
-       hit no longer disturbs it (C6). cal searches from the settled state in which it measures
-       and fails a sample whose OUT at the first vote and at the steps differ by more than half
-       an LSB.
+     - The servo keeps one transconductor with one tail in both modes. Its normal loop is fast
+       enough to settle before the first vote, because a hit no longer disturbs it (C6). cal
+       searches from the settled state in which it measures and fails a sample whose OUT at the
+       first vote and at the steps differ by more than half an LSB.
      - cal (first_vote_mv), chan and chan0 at every corner (baseline at the first vote)
    * - C2
      - The pre-trim spread was three times too wide for the trim. Settled OUT minus VREF had a

@@ -202,7 +202,85 @@ Windup with no leakage
    At power-up IN charges at the servo's limit and overshoots, and the hold node slews to the
    servo-off end. An anti-windup clamp active during SETTLE keeps the hold node off VSS, but with
    no leakage the servo still ends about 6 mV off at the first vote, because it runs near 1 nA
-   (next entry) where its loop gain is almost nil. Open.
+   (next entry) where its loop gain is almost nil. The servo was later rebuilt around a single
+   transconductor, and its power-up is covered by the entries below.
+
+Plain RC input filter
+   The servo's first input low-pass was a plain poly RC, chosen from the first cut's waveform, in
+   which a hit would have moved the filter node by about 5 mV before HIT rose. That figure was an
+   estimate and was never simulated. The filter resistor is now a pass device in weak inversion,
+   which also limits the current into the filter node during a hit.
+
+Hold without a timeout
+   With the transconductor's input held whenever HIT was high, the power-up locked with OUT at VDD
+   and HIT high, because a held servo cannot bring OUT down. A timer now ends the hold after about
+   2.5 us.
+
+Slow servo bias gates
+   Servo bias devices with 144 um2 NMOS gates took about 20 us to come up after the supply ramp.
+   The servo's bias is now built from 1/1 units.
+
+No start-up path at the servo limit
+   With the source limited to 40 nA and nothing else to charge IN, OUT stayed high until 12 us at
+   20 nA. A start-up injector now drives IN while SETTLE is high and OUT is above VREF.
+
+Servo margin of the first low-pass
+   A 0.6 pF filter capacitor and a 40 um2 mirror at 10 nA a side gave 37 deg of servo margin. A
+   0.2 pF filter, a 40 nA tail and a zero resistor in series with the hold capacitor gave 76 deg.
+
+Boost of seven
+   Raising the servo tail sevenfold while SETTLE was high left 23 to 24 deg in that mode. The
+   boost was cut to four times, and later removed (First vote with no leakage).
+
+Windup at both rails
+   At power-up v_hold wound up to 0 V and to VDD, and OUT still oscillated after SETTLE fell. A
+   clamp on v_hold, the injector and equal bleeds on both pair drains were added, all active only
+   while SETTLE is high. The mirror's diode node had also crawled 0.6 V in about 1 us after OUT
+   crossed VREF, which the bleeds prevented. The clamp and the bleeds were later removed with no
+   change at the first vote.
+
+Full zero resistor while boosted
+   With the whole 2 MOhm zero resistor in the boosted mode, the servo loop crossed over at
+   1.07 MHz with 21 deg of margin. Half of it was shorted in that mode, which gave 61 deg. The
+   resistor has no switch since the boost was removed.
+
+Clamp at 40 nA
+   A v_hold clamp set at 40 nA of source current cut the boosted loop gain to 8 dB. It was set at
+   80 nA.
+
+Upper clamp and a larger injector
+   An 80 nA injector and a PMOS clamp on the top of v_hold still left the baseline 18 to 22 mV off
+   at the first vote with no leakage, because the normal loop needed about 30 us to turn the
+   source back on after SETTLE.
+
+First vote with no leakage
+   chan0 put the baseline 14.0 mV off its settled value at the first vote at tt (chan 0.47 mV). A
+   power-up bench without the logic gave 14.1 mV with no leakage and 0.28 mV at 20 nA at tt, and
+   16.1 mV with no leakage at ss_cold. Three causes were measured. The normal loop crossed over at
+   27 kHz with no leakage against 64 kHz at 20 nA (tt), because the source's gm is lowest near
+   5 nA, so it recovered with a time constant of about 6 us. When SETTLE fell, the tail dropped
+   from 160 to 40 nA, the mirror's diode node rose about 0.1 V, and its charge lifted v_hold by
+   60 to 67 mV, even from a settled start. The Krummenacher pair's own tail and discharge source
+   were still ramping up (at tt the tail was 16.9 nA at 12 us and 39 nA at 20 us), so the servo
+   current needed with no leakage went from about -1.8 nA at the end of SETTLE to 4.8 nA, and the
+   source sat cut off while its target moved. The boost is removed. The tail is 120 nA in every
+   mode and the zero resistor a fixed 1.5 MOhm, which gives a recovery time constant near 2 us with
+   no leakage and 66 deg of servo margin at tt (60 at ff_hot, 71 at ss_cold). chan0 now gives
+   0.38 mV at tt and 0.13 mV at ff_hot, and chan 0.05 and 0.00 mV. A 160 nA tail gave 0.16 mV at
+   tt on the power-up bench but 55 deg at ff_hot, so it was not used.
+
+Servo without the injector
+   With the injector removed, IN charged at the source's 40 nA limit, OUT stayed near VDD until
+   about 14.5 us, and the baseline was 7.7 mV off at the first vote (power-up bench, tt, no
+   leakage). The injector stays.
+
+Late Krummenacher bias at ss_cold
+   chan0 at ss_cold still puts the baseline 0.72 mV off at the first vote (chan 0.11 mV). The
+   pair's tail comes up late there (7.7 nA at 12 us, 33 nA at 16 us and 38.7 nA at 20 us, against
+   39.8 nA settled), so the servo current needed with no leakage stays below zero until about
+   14 us, the source is cut off, and the servo is still catching up at the first vote (power-up
+   bench, 0.72 mV). A 160 nA servo tail only reached 0.66 mV. The remedy lies in the pair's bias
+   start-up. Open.
 
 Unbalanced Krummenacher pair
    At OUT = VREF the pair splits 16.0/20.0 nA, because the weak-inversion nfet's current moves
