@@ -16,10 +16,10 @@ xservo servo out vref hit cal settle ib_servo vdd vss krum_servo
 xmk_port0 ib_krum ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long for low gm and noise
 xmk_port1 ib_krum ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmk_port2 ib_krum ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xck_port ib_krum vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; filters the reference, starts on
 
 * discharge source, 15 nA into in, gate line filtered
 xrk_dis ib_krum g_dis vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; about 1 Mohm
+xck_port ib_krum vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; filters the reference, starts on
 xck_dis vdd g_dis vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.8 pF to vdd
 xmk_dis in g_dis vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=17.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a unit shortened for 15 nA
 
@@ -30,14 +30,17 @@ xmk_tref0 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=
 xmk_tref1 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmk_tref2 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmk_tdiode k_rep n_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to the tail
-xmk_trep n_tail vref k_rep k_rep sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; both pair halves, own p-well
+xmk_trep n_tail vref k_rep k_rep sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; both pair halves, own p-well
 xmk_tail k_src n_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion, vdsat near 0.1 v
 xck_tail vdd n_tail vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.8 pF to vdd, starts on
 
 * pair in an isolated p-well, bodies on the common source
-xmk_ref in vref k_src k_src sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 30 um2, short for a fast return
-xmk_out d_out out k_src k_src sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 30 um2, short for a fast return
-cw_well k_src vss 10f ; estimate, p-well to deep n-well
+* The pair is small because k_src must follow OUT down at I_dis/Cf = 2 mV/ns on the 40 nA
+* tail after a hit. Larger devices put their gate-to-body capacitance from VREF on k_src, and
+* 30 um2 devices left OUT 170 mV below its baseline after a 10 fC hit.
+xmk_ref in vref k_src k_src sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 um2, k_src follows out
+xmk_out d_out out k_src k_src sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as xmk_ref
+cw_well k_src vss 1f ; estimate, p-well to deep n-well
 
 * out-side cascode, holds d_out at the level of in, so the pair splits evenly
 xmk_cout vdd v_cas d_out vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as its replica
@@ -157,16 +160,23 @@ xms_tmn timeout_n t_cap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.
 xms_tbp timeout timeout_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
 xms_tbn timeout timeout_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
 
-* hold is hit and not (cal or settle or timeout)
+* hit stretched by about 0.6 us, so the servo does not take in the return of out after a hit
+xms_sp stretch hit_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast rise
+xms_sn stretch n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 nA, slow fall
+xcs_stretch stretch vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 10 ff with the gates
+xms_stp stretch_n stretch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
+xms_stn stretch_n stretch vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
+
+* hold is the stretched hit and not (cal or settle or timeout)
 * Every gate on the hit path is short, because each nanosecond before the hold costs about
 * 1 mV.us of filter input during a 20 fC hit.
 xms_hip hit_n hit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
 xms_hin hit_n hit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
-xms_hp0 hold_p0 hit_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four in series
+xms_hp0 hold_p0 stretch_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four in series
 xms_hp1 hold_p1 cal hold_p0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four in series
 xms_hp2 hold_p2 settle hold_p1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four in series
 xms_hp3 hold timeout hold_p2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four in series
-xms_hn0 hold hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
+xms_hn0 hold stretch_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
 xms_hn1 hold cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
 xms_hn2 hold settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
 xms_hn3 hold timeout vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
