@@ -26,9 +26,9 @@ xmk_dis in g_dis vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=17.5 ad=0.145 as=0.145 
 * tail, 40 nA, low saturation voltage
 * The reference diode works through a replica of the pair, so its drain sits at the
 * common source and the tail copies it without the drain-voltage error of weak inversion.
-xmk_tref0 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the reference
-xmk_tref1 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmk_tref2 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmk_tref0 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=19.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the reference
+xmk_tref1 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=19.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmk_tref2 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=19.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmk_tdiode k_rep n_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to the tail
 xmk_trep n_tail vref k_rep k_rep sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; both pair halves, own p-well
 xmk_tail k_src n_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion, vdsat near 0.1 v
@@ -41,6 +41,7 @@ xck_tail vdd n_tail vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=2
 xmk_ref in vref k_src k_src sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 um2, k_src follows out
 xmk_out d_out out k_src k_src sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as xmk_ref
 cw_well k_src vss 1f ; estimate, p-well to deep n-well
+xck_lead out k_src sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 8 ff, k_src follows out without lag
 
 * out-side cascode, holds d_out at the level of in, so the pair splits evenly
 xmk_cout vdd v_cas d_out vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as its replica
