@@ -61,7 +61,8 @@ let fc_csa = -1
 let pm_deg = -1000
 meas ac fc_csa when csa_mag=1 fall=last
 meas ac csa_phase_c find csa_phase at=fc_csa
-let pm_deg = 180 + csa_phase_c
+* cph can start a branch 360 deg away, so the phase is taken into (-360, 0]
+let pm_deg = 180 + csa_phase_c - 360*ceil(csa_phase_c/360)
 
 setplot ac4
 let servo_mag = mag(servo_loop)
@@ -70,7 +71,7 @@ let fc_servo = -1
 let leak_pm_deg = -1000
 meas ac fc_servo when servo_mag=1 fall=last
 meas ac servo_phase_c find servo_phase at=fc_servo
-let leak_pm_deg = 180 + servo_phase_c
+let leak_pm_deg = 180 + servo_phase_c - 360*ceil(servo_phase_c/360)
 
 if ac2.fc_csa > 0
   print ac2.pm_deg

@@ -69,7 +69,8 @@ let loop_phase = 180/pi*cph(loop)
 meas ac dc_gain_db find loop_db at=100
 meas ac crossover when loop_db=0
 meas ac crossing_phase find loop_phase at=crossover
-let pm_deg = 180 + crossing_phase
+* cph can start a branch 360 deg away, so the phase is taken into (-360, 0]
+let pm_deg = 180 + crossing_phase - 360*ceil(crossing_phase/360)
 let crossover_khz = crossover/1k
 echo "crossover_khz = $&crossover_khz"
 echo "pm_deg = $&pm_deg"

@@ -161,7 +161,8 @@ xms_tmn timeout_n t_cap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.
 xms_tbp timeout timeout_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
 xms_tbn timeout timeout_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic
 
-* hit stretched by about 0.6 us, so the servo does not take in the return of out after a hit
+* hit stretched by about 0.5 us (20 nA on about 10 fF), so the servo does not take in the
+* return of out after a hit
 xms_sp stretch hit_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast rise
 xms_sn stretch n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 nA, slow fall
 xcs_stretch stretch vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 10 ff with the gates

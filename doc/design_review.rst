@@ -178,16 +178,17 @@ reviewer worked each case by hand and with single-device runs at the three corne
        at 0.6 V leaves the tail 0.07 to 0.17 V at 1.62 V, too little for the SETTLE boost, and
        the hold node could not slew to its working point within SETTLE.
      - serious
-     - An NMOS pair in its own p-well with its bodies on the common source. The tail keeps
-       0.16 V (0.12 V boosted) at ss_cold.
+     - An NMOS pair in its own p-well with its bodies on the common source, and no boost. The
+       tail keeps 0.16 V at ss_cold.
      - chan and chan0 at ss_cold, base at every corner
    * - F2
      - A servo time constant of 6 to 29 us, not the 2 to 4 us planned, so the first vote could
        fall on an unsettled baseline. The loop is C_hold/(gm_ota·gm_src·R_K), and a strongly
        inverted source has little gm.
      - serious
-     - A smaller hold capacitor (0.5 pF) with a zero resistor, a 40 nA transconductor tail and
-       cal searching from the settled state with SETTLE low.
+     - A smaller hold capacitor (0.5 pF) with a 1.5 MOhm zero resistor and a 120 nA
+       transconductor tail in every mode, which gives a recovery time constant near 2 us with no
+       leakage. cal searches from the settled state with SETTLE low.
      - chan and chan0 (baseline at the first vote), cal (first_vote_mv)
    * - F3
      - Switching the servo input to VREF during a hit is no hold: the transconductor then drives
@@ -201,7 +202,8 @@ reviewer worked each case by hand and with single-device runs at the three corne
        drift until OUT left the range of every code, and the pixel stayed dead.
      - moderate
      - A held input has no offset current to ramp on. A timer also releases the hold after
-       about 2.5 us, so a HIT that stays high cannot freeze the servo.
+       about 2.5 us, so a HIT that stays high cannot freeze the servo. The hold outlasts HIT by
+       about 0.5 us, so the servo does not take in the return of OUT after a hit.
      - not run as its own case; the timer is exercised by the 20 fC hit in chan
    * - F5
      - Switching the servo input to VREF dumps the input gate charge (56 to 63 fC) on VREF, a step
@@ -234,7 +236,7 @@ reviewer worked each case by hand and with single-device runs at the three corne
        100 CPU-minutes a corner.
      - moderate
      - Four votes a bit in the cal build, the search from the settled state, and the clock in
-       the event domain.
+       the event domain (chan fell from about 11.5 to about 3 CPU-minutes a corner).
      - CI run time
    * - F10
      - A 40 um2 servo pair would give 2 to 4 mV of offset by scaling the first cut, not 1.1 mV.

@@ -275,12 +275,12 @@ Servo without the injector
    leakage). The injector stays.
 
 Late Krummenacher bias at ss_cold
-   chan0 at ss_cold still puts the baseline 0.72 mV off at the first vote (chan 0.11 mV). The
-   pair's tail comes up late there (7.7 nA at 12 us, 33 nA at 16 us and 38.7 nA at 20 us, against
+   chan0 at ss_cold put the baseline 0.72 mV off at the first vote (chan 0.11 mV). The pair's
+   tail comes up late there (7.7 nA at 12 us, 33 nA at 16 us and 38.7 nA at 20 us, against
    39.8 nA settled), so the servo current needed with no leakage stays below zero until about
    14 us, the source is cut off, and the servo is still catching up at the first vote (power-up
-   bench, 0.72 mV). A 160 nA servo tail only reached 0.66 mV. The remedy lies in the pair's bias
-   start-up. Open.
+   bench, 0.72 mV). A 160 nA servo tail only reached 0.66 mV. The 3/1 pair with its lead
+   capacitor (Small NMOS pair and its lead capacitor) gives 0.28 mV in chan0 at ss_cold.
 
 Unbalanced Krummenacher pair
    At OUT = VREF the pair splits 16.0/20.0 nA, because the weak-inversion nfet's current moves
@@ -321,11 +321,63 @@ Noise of a large pair
    times the shot noise. The pair then adds 123 e- at tt against 74 e- for the first 1/0.5 pair,
    and the ENC is 265 e- at tt, 244 at ss_cold and 283 at ff_hot. A 60/0.5 pair returned faster
    (44 ns peak, 80 deg) but lowered the peak by 30%, which raised the ENC to 297 e-, because the
-   series noise dominates. Open.
+   series noise dominates. The pair is now 3/1 (next entries), which adds 96 e- at tt.
 
 Peaking at ff_hot
-   The 30/1 pair gives a 58.5 ns peak at ff_hot (49.6 at tt, 41.4 at ss_cold), because the pair's
-   transconductance per current falls with temperature. Open.
+   The 30/1 pair gave a 58.5 ns peak at ff_hot (49.6 at tt, 41.4 at ss_cold), because the pair's
+   transconductance per current falls with temperature. The 3/1 pair with its lead capacitor
+   gives 46.8 ns at ff_hot (enc).
+
+Undershoot of the NMOS pair
+   After every hit OUT fell far below its baseline (431 mV after 10 fC, 601 mV before) and tot
+   gave a double pulse at 4.6 fC (chan and tot, tt). During a hit the out-side device followed
+   OUT and lifted the common source from 260 to 546 mV. On the way back only the 40 nA tail could
+   pull it down, through about 100 fF to fixed nodes (mostly the IN-side gate-to-body
+   capacitance), so it fell at about 0.3 mV/ns while OUT fell at 2 mV/ns. It was still 105 mV high
+   when OUT reached VREF, and the IN-side device stayed off. The common source can follow only if
+   its capacitance to fixed nodes stays near I_tail/(2 mV/ns) = 20 fF. A 6/1 pair still fell 46 mV
+   below the baseline after 2 fC (tot, tt), and the same 30/1 pair with its bodies on vss gave
+   27 deg of CSA margin, because its gate-to-body capacitance then loads OUT.
+
+PMOS pair with a lead capacitor
+   A PMOS pair, whose VREF side holds the common source while OUT is high, was tried next. With
+   its bodies on the common source (60/0.5) it undershot by 6 to 19 mV, because OUT falling
+   through the out-side gate-to-body capacitance drew current from the common source. With the
+   bodies on VDD every charge left 18 to 26 mV for 15 and 30 um2 pairs. A MIM capacitor of about
+   15 fF from OUT to the common source removed the lag (1 mV at most) on a 15 um2 pair, and a
+   30 um2 pair then rang after 2 fC with 47.8 deg at tt. This pair sources 20 nA into IN at
+   balance, so it needs a 27 nA NMOS sink at IN, which adds 124 e- at tt (a 0.5/20 nfet at 25 nA
+   makes 1.6 to 1.75 times 2qI in .noise), and its lead capacitor draws the discharge current down
+   while OUT falls, because the out side is off during a hit: ToT of 20 fC was 1187 ns in chan at
+   tt. It was not kept.
+
+Small NMOS pair and its lead capacitor
+   A 3/1 NMOS pair with its bodies on the common source returned without a double pulse at tt
+   and ss_cold, but OUT still fell 36 to 59 mV below its baseline at tt and 50 to 88 mV at ff_hot,
+   where the return overshot the 5 mV threshold and fired HIT again (chan, ff_hot). Once HIT had
+   fallen, the servo also took in the undershoot and moved the baseline. An 8 fF MIM capacitor
+   from OUT to the common source lets the common source follow OUT without lag (the out side
+   carries the tail during a hit, so the capacitor takes nothing from the discharge), and the
+   servo hold is stretched by about 0.6 us after HIT falls. chan then gives one pulse a hit and
+   a baseline within 0.3 mV of its pre-hit value 4 us later at every corner, with 53.7 deg of CSA
+   margin at ff_hot. I_dis (the IN-side current at balance) is 20.6 nA with 4.6% sigma over 20
+   mismatch samples at tt (own operating point with 10 nA leakage), against 3.7% for the 30 um2
+   pair.
+
+Faster start-up of the pair's bias
+   Removing the 0.2 pF MIM on ib_krum and the 0.8 pF capacitor on the tail gate, and shortening
+   the tail and its diode to 10/2, was meant to bring the pair's tail up sooner at ss_cold. It
+   put the baseline 20.2 mV off at the first vote in chan0 at tt (19.7 mV without the MIM alone),
+   because the MIM to vss starts the reference mirrors on and the tail-gate capacitor steadies the
+   loop through the tail replica. Both stay. With the 3/1 pair and its lead capacitor chan0 gives
+   0.28 mV at ss_cold.
+
+ToT of 20 fC above its window
+   With I_dis at 19.8 nA the ToT of 20 fC was 1107 ns in chan at tt, over the 1100 ns limit. The
+   ToT keeps an offset of about 85 ns (tot, tt: 187 ns at 2 fC with a slope of 50.6 ns/fC),
+   mostly the pair's small-signal return through the last 140 mV and the discriminator's trailing
+   delay near the 5 mV threshold. The tail reference units are 4% shorter, so I_dis is about
+   20.6 nA and the ToT of 20 fC is 1067 ns at tt.
 
 Reference front end on a floating VREF
    After the channel, sensor and references moved into one bench subcircuit, the chan bench's
