@@ -32,9 +32,9 @@ $(LOGIC_BUILD)/trim_sar_full.vvp: $(COSIM_RTL) | iverilog-present $(LOGIC_BUILD)
 	$(call check_libvvp,$@)
 
 # calibration from a settled operating point; a transient has no noise, so 4 votes a bit decide
-# as 128 would
+# as 128 would, and 256 cycles let the step of VTH at reset leave the servo
 $(LOGIC_BUILD)/trim_sar_short.vvp: $(COSIM_RTL) | iverilog-present $(LOGIC_BUILD)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s trim_sar_cosim -P trim_sar_cosim.WAIT_START=64 \
+	$(IVERILOG) $(IVERILOG_FLAGS) -s trim_sar_cosim -P trim_sar_cosim.WAIT_START=256 \
 		-P trim_sar_cosim.SETTLE_CYCLES=16 -P trim_sar_cosim.VOTE_CYCLES=8 -o $@ $(COSIM_RTL)
 	$(call check_libvvp,$@)
 

@@ -15,8 +15,8 @@ from boctrim.waveform import CODE_BITS, MeasureError, decode, read_wrdata, value
 ELECTRON_C = 1.602176634e-19
 CLOCK_S = 20e-9
 RESET_AT_S = 100e-9
-FIRST_VOTE_CYCLE = 64 + 64
-SEARCH_CYCLES = 64 + 5 * (64 + 8)
+FIRST_VOTE_CYCLE = 256 + 64
+SEARCH_CYCLES = 256 + 5 * (64 + 8)
 VTHR_MV = 5.0
 RANGE_VTHR_MV = 45.0
 LSB_MV = 0.8
@@ -45,13 +45,15 @@ rdrv_settle settle 0 1k
 """
 
 # The search starts from the settled operating point in which the steps measure, so SETTLE stays
-# low and the logic's own SETTLE output only drives a load.
+# low and the logic's own SETTLE output only drives a load. Its clock is analog, because with the
+# event-domain clock 2 of 17 mismatch samples stopped with the Icarus shim's time reversal.
 SEARCH = """\
 cal search through the logic
 {common}
 .param reset_at = {reset_at}
 .model sar d_cosim simulation="ivlng" sim_args=["./sar.vvp"]
 .include "{root}/benches/lib/logic.spice"
+.include "{root}/benches/lib/clock_analog.spice"
 rload_settle settle_l 0 1k
 .control
 save v(done_a) v(c4) v(c3) v(c2) v(c1) v(c0) v(xrig.xch.vth) v(out)

@@ -235,8 +235,8 @@ reviewer worked each case by hand and with single-device runs at the three corne
      - The cal search held the whole 128-vote SAR and about 40 bisection runs per sample, over
        100 CPU-minutes a corner.
      - moderate
-     - Four votes a bit in the cal build, the search from the settled state, and the clock in
-       the event domain (chan fell from about 11.5 to about 3 CPU-minutes a corner).
+     - Four votes a bit in the cal build, the search from the settled state, and no second
+       front end in chan.
      - CI run time
    * - F10
      - A 40 um2 servo pair would give 2 to 4 mV of offset by scaling the first cut, not 1.1 mV.

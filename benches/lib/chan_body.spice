@@ -15,6 +15,7 @@ xrig in out hit c4 c3 c2 c1 c0 cal settle vdd vnbr 0 rig ileak={ileak}
 .param reset_at = 2u
 .model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/trim_sar_full.vvp"]
 .include benches/lib/logic.spice
+.include benches/lib/clock_event.spice
 .include benches/lib/drivers.spice
 rdrv_settle settle_l settle 1k
 

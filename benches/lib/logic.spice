@@ -1,15 +1,9 @@
-* the SAR logic in d_cosim with its bench reset and clock; the deck defines the d_cosim model sar,
-* the param reset_at and what drives settle from settle_l
+* the SAR logic in d_cosim with its bench reset; the deck defines the d_cosim model sar, the
+* param reset_at, what drives settle from settle_l, and the clock clk (benches/lib/clock_*.spice)
 vrst rst_a 0 pwl(0 0 {reset_at} 0 {reset_at + 1n} {vdd})
 vload load_a 0 0
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
 aclk [rst_a load_a load_a load_a load_a load_a load_a] [rst_n cfg_load cfg4 cfg3 cfg2 cfg1 cfg0] to_logic
-
-* The 50 MHz bench clock feeds only the logic, so it is generated in the event domain. An analog
-* pulse through a bridge tripled the run time, because every edge cut the analog time step.
-vclk_control clk_control 0 1
-.model clock_50m d_osc cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n
-aclk_osc clk_control clk clock_50m
 
 * in[8:0] = {cfg_code, cfg_load, hit, rst_n, clk}
 asar [cfg4 cfg3 cfg2 cfg1 cfg0 cfg_load hit_d rst_n clk] [done settle_d cal_d code4 code3 code2 code1 code0] sar
