@@ -6,7 +6,7 @@ xcore in in out ib_csa vdd vss csa_core
 .subckt csa_core gate in out ib_csa vdd vss
 
 * input and cascode
-xm_in n_casc gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; weak inversion, 12 uA
+xm_in n_casc gate vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.25 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; weak inversion at 12 uA, less gate capacitance
 xm_casn out vcasn_f n_casc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; gain, small drain cap
 
 * load
@@ -31,5 +31,10 @@ xc_vbp vdd vbp_f vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.6
 
 * feedback capacitor, 10 fF
 xc_f out in sky130_fd_pr__cap_mim_m3_1 w=2.085 l=2.085
+
+* output load
+* The rise is slowed towards the pair's return for less series noise. A 55 fF load took the
+* peak to 52.6 ns at ff_hot, and this one leaves 49 ns.
+xc_out out vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; about 30 ff
 
 .ends csa_core

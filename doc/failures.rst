@@ -332,3 +332,68 @@ Reference front end on a floating VREF
    settled reference front end was left on a top-level VREF node that nothing drove, so its OUT
    sat near 0 V and every baseline comparison read about 600 mV. The reference now has its own
    VREF source.
+
+Degenerated CSA load
+   The PMOS load was given a poly resistor in its source, so that its noise current falls towards
+   4kT/R. A 14.5/2 load with 23 kOhm, its cascode gate moved to the load gate and a reference
+   resistor 36 times larger left the load gate at 0.10 V at ss_cold. The reference sink went into
+   triode and the load carried 7.8 uA, because this long pfet needs a Vsg of 1.32 V there. A 20/0.15
+   load (Vsg near 1.0 V at ss_cold) with 20 kOhm, a 0.55/0.2 reference diode with 0.7 MOhm and a
+   300 kOhm shift that puts the cascode gate 0.1 V below the load gate held 11.9 uA at tt (11.7 at
+   ss_cold, 13.1 at ff_hot). The load's share of the ENC fell from 81 to 52 e- at tt and the ENC
+   from 244.9 to 236.5 e- (219.7 at ss_cold, 252.3 at ff_hot). Phase margin, tot, chan and power
+   held, but the open-loop gain fell from 64 to 53 dB at tt and 47.7 dB at ff_hot, because a short
+   cascode over a short load has little output resistance. chan0 at ss_cold put the baseline 7.0 mV
+   off at the first vote (0.28 mV before), with OUT 170 mV below VREF near the end of SETTLE and
+   the servo hold wound up to 1.03 V. A 0.8 pF load-gate filter in place of 3 pF left 0.81 mV, and
+   0.25 pF left 0.76 mV and raised the ENC at ff_hot to 261 e-. That the slower load gate sets the
+   windup is a guess, since the servo was not probed beyond its hold node. The load was not kept.
+
+Reference density of the degenerated load
+   The current ratio follows the two resistors only while the diode and the load have the same Vsg.
+   A 0.55/0.15 diode sat 0.08 V below the 20/0.15 load and gave 8.1 uA, a 0.55/0.3 diode sat 0.08 V
+   above it and gave 15.6 uA at tt (18 uA at ff_hot). The 0.55/0.2 diode gave 11.9 uA.
+
+Long PMOS cascode
+   A 40/0.3 cascode over the 20/0.15 load left the load 25 mV of Vsd at tt, because the pfet
+   threshold rises steeply with L. The cascode stays 20/0.15.
+
+Headroom of the pair tail
+   The pair's common source sits at 0.10 V at ss_cold (0.17 V at tt, 0.23 V at ff_hot), and the
+   40 nA tail runs there in weak inversion with a vdsat of 35 mV. A source resistor or a more
+   strongly inverted tail, either of which would lower its share of 63 e-, has no room at
+   ss_cold, so the tail was left as it is. This was read from the operating point and not
+   simulated as a change.
+
+ENC of the charge amplifier
+   The table gives the ENC (e- rms, enc bench) of each step on the degenerated load above, then on
+   the first load. The split is at tt and lists the input device (white and 1/f), the load with its
+   resistor, and the parallel sources.
+
+   ======================================  =====  =======  ======  =====  =====  ====  ====  ========
+   design                                  tt     ss_cold  ff_hot  white  1/f    load  pair  leakage
+   ======================================  =====  =======  ======  =====  =====  ====  ====  ========
+   80/0.25 input, 12 uA, first load        244.9  225.3    268.3   145.3  71.3   81.4  95.8  74.3
+   degenerated load                        236.5  219.7    252.3   145.6  70.8   51.5  96.0  74.8
+   and 14 uA                               233.0  216.5    248.1   142.7  71.2   51.2  94.8  73.7
+   and a 56/0.25 input                     230.9  215.4    244.9   138.1  79.0   49.0  94.1  72.9
+   and 55 fF on OUT                        228.3  213.7    242.5   124.5  78.0   44.0  99.1  77.7
+   and 100 fF on OUT                       230.0  215.8    243.9   116.7  77.8   41.2  103.4 82.0
+   first load, 56/0.25 input               241.9  223.6    263.8   140.3  79.2   77.8  95.1  73.6
+   and 55 fF on OUT                        239.8  221.4    263.0   127.5  78.6   70.6  100.8 79.1
+   and 30 fF on OUT (kept)                 239.9  221.6    262.7   133.0  78.8   73.6  98.0  76.4
+   ======================================  =====  =======  ======  =====  =====  ====  ====  ========
+
+   The 14 uA step drew 38.5 uW at tt. The 100 fF load peaked at 51.0 ns at tt and the 55 fF load on
+   the first load at 52.6 ns at ff_hot, so neither was kept. The kept design peaks at 45.7, 41.6
+   and 49.0 ns, keeps 58.8, 67.3 and 53.1 deg of CSA margin, draws 35.35 uW at tt and passes tot,
+   chan and chan0 at all three corners.
+
+   The sources outside the CSA (pair, tail, discharge, servo, leakage, neighbour and bias) add up
+   to 166 e- at tt and 178 e- at ff_hot on their own. With the input device's 1/f noise (79 and
+   84 e-), that leaves 80 e- at tt and 38 e- at ff_hot for the CSA's white noise, which is now 155
+   and 174 e- (input device, load and bias lines). The CSA's share falls at best as the square root of
+   its current, so at tt it would need almost four times the current and at ff_hot about twenty
+   times, far beyond the 40 uW limit. The row can be met only by lowering the noise
+   at IN, which the pair, the leakage and the servo source set. The ENC row stays open at every
+   corner.
