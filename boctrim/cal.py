@@ -22,8 +22,10 @@ RANGE_VTHR_MV = 45.0
 LSB_MV = 0.8
 FIRST_VOTE_LIMIT_V = LSB_MV / 2 * 1e-3
 RESOLUTION_E = 10.0
+# pre_e and range_e feed a sigma of about 200 e- and a span near 2700 e-, so a coarser step serves
+RANGE_RESOLUTION_E = 25.0
 PULSE_AT_S = 0.1e-6
-STEP_END_S = 0.5e-6
+STEP_END_S = 0.4e-6
 SPAN = 0.1
 # the discriminator fires on a short pulse about this far past VTH; it only sets the first guesses
 OVERDRIVE_MV = 3.0
@@ -142,9 +144,9 @@ class Steps:
         return hit[time >= PULSE_AT_S].max() > self.vdd / 2
 
 
-def threshold(steps, code, vthr_mv, guess, span=SPAN):
+def threshold(steps, code, vthr_mv, guess, span=SPAN, resolution=RESOLUTION_E):
     steps.set_code(code, vthr_mv)
-    return widen_and_bisect(steps.trips, guess, max(span * guess, 8 * RESOLUTION_E), RESOLUTION_E, 30000.0)
+    return widen_and_bisect(steps.trips, guess, max(span * guess, 8 * resolution), resolution, 30000.0)
 
 
 def main():
@@ -172,9 +174,10 @@ def main():
 
     thr = threshold(steps, code, VTHR_MV, 1000.0)
     electrons_per_mv = thr / (VTHR_MV + OVERDRIVE_MV)
-    pre = threshold(steps, 16, RANGE_VTHR_MV, electrons_per_mv * (RANGE_VTHR_MV + OVERDRIVE_MV))
-    low = threshold(steps, 0, RANGE_VTHR_MV, electrons_per_mv * (RANGE_VTHR_MV - 16 * LSB_MV + OVERDRIVE_MV), SPAN / 2)
-    high = threshold(steps, 31, RANGE_VTHR_MV, electrons_per_mv * (RANGE_VTHR_MV + 15 * LSB_MV + OVERDRIVE_MV), SPAN / 2)
+    coarse = {"resolution": RANGE_RESOLUTION_E}
+    pre = threshold(steps, 16, RANGE_VTHR_MV, electrons_per_mv * (RANGE_VTHR_MV + OVERDRIVE_MV), **coarse)
+    low = threshold(steps, 0, RANGE_VTHR_MV, electrons_per_mv * (RANGE_VTHR_MV - 16 * LSB_MV + OVERDRIVE_MV), SPAN / 2, **coarse)
+    high = threshold(steps, 31, RANGE_VTHR_MV, electrons_per_mv * (RANGE_VTHR_MV + 15 * LSB_MV + OVERDRIVE_MV), SPAN / 2, **coarse)
     print(f"thr_e = {thr:.1f}")
     print(f"pre_e = {pre:.1f}")
     print(f"range_e = {high - low:.1f}")

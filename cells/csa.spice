@@ -30,7 +30,7 @@ xr_vbp vbp vbp_f vss sky130_fd_pr__res_high_po w=0.35 l=500 ; about 0.5 Mohm
 xc_vbp vdd vbp_f vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; about 3 pF
 
 * feedback capacitor, 10 fF
-xc_f out in sky130_fd_pr__cap_mim_m3_1 w=2.085 l=2.085
+xc_f out in sky130_fd_pr__cap_mim_m3_1 w=2.085 l=2.085 ; 10 ff feedback, sets q/cf
 
 * output load
 * The rise is slowed towards the pair's return for less series noise. A 55 fF load took the

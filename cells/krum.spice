@@ -14,8 +14,8 @@ xservo servo out vref hit cal settle ib_servo vdd vss krum_servo
 * Every source here is one long device, because a stack of long devices has slow inner
 * nodes and its top device then makes the full weak-inversion noise at the signal frequencies.
 xmk_port0 ib_krum ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long for low gm and noise
-xmk_port1 ib_krum ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmk_port2 ib_krum ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmk_port1 ib_krum ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xmk_port0
+xmk_port2 ib_krum ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xmk_port0
 
 * discharge source, 15 nA into in, gate line filtered
 xrk_dis ib_krum g_dis vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; about 1 Mohm
@@ -26,9 +26,9 @@ xmk_dis in g_dis vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=17.5 ad=0.145 as=0.145 
 * tail, 40 nA, low saturation voltage
 * The reference diode works through a replica of the pair, so its drain sits at the
 * common source and the tail copies it without the drain-voltage error of weak inversion.
-xmk_tref0 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=19.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as the reference
-xmk_tref1 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=19.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmk_tref2 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=19.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmk_tref0 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=19.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 4% shorter than the port, centres tot of 20 fc
+xmk_tref1 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=19.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xmk_tref0
+xmk_tref2 n_tail ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=19.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xmk_tref0
 xmk_tdiode k_rep n_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to the tail
 xmk_trep n_tail vref k_rep k_rep sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; both pair halves, own p-well
 xmk_tail k_src n_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion, vdsat near 0.1 v
@@ -46,7 +46,7 @@ xck_lead out k_src sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 8 ff, k_src follow
 * out-side cascode, holds d_out at the level of in, so the pair splits evenly
 xmk_cout vdd v_cas d_out vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as its replica
 xmk_cfeed0 v_cas ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about 27 nA
-xmk_cfeed1 v_cas ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmk_cfeed1 v_cas ib_krum vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xmk_cfeed0
 xmk_crep v_cas v_cas lvl vss sky130_fd_pr__nfet_01v8 w=1.33 l=1 ad=0.386 as=0.386 pd=3.24 ps=3.24 ; density of the cascode
 xmk_lvl lvl lvl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; vgs near the csa input
 xck_cas vss v_cas vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; about 0.2 pF

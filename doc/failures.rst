@@ -69,6 +69,21 @@ libngspice without the start-up file
    session now runs the .spiceinit lines before it loads the deck, and the bench compares the two
    decks' VTH at the same state before it bisects.
 
+Event-domain clock and the Icarus shim
+   With the 50 MHz clock from a d_osc in the event domain, chan ran about four times faster, but
+   2 of the first 17 cal searches (samples 12 and 13 at tt) stopped with "time reversal in Icarus
+   Shim VPI" near the last bit, because ngspice stepped back over a logic event after a rejected
+   time step. Both samples ran clean with the analog pulse clock, and sample 12 failed again with
+   the event clock. cal now uses the analog clock. chan keeps the event clock, whose runs at the
+   three corners are free of the error, and any run that hits it is voided by the error line.
+
+First vote of the short search
+   With 64 cycles from reset to the first trial bit, OUT at the first vote of the cal search lay up
+   to 0.38 mV off OUT at the threshold steps in samples that end at low codes (cal, tt), close to
+   the 0.4 mV check. The step of VTH when the logic leaves reset (code 0 and CAL low at the
+   operating point, then code 16 and CAL high) moves OUT through the discriminator and the servo
+   takes a few microseconds to recover. With 256 cycles the difference is at most 0.02 mV.
+
 Discriminator
 -------------
 
