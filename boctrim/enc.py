@@ -20,7 +20,6 @@ SOURCES = (
     ("pair", r"^xkrum\.xcore\.xpair\.xmk_(ref|out)\."),
     ("krum_bias", r"^xkrum\.xcore\.xpair\."),
     ("servo_source", r"^xkrum\.xcore\.xservo\.xms_src\d\."),
-    ("pedestal", r"^xkrum\.xcore\.xservo\.xms_ped\."),
     ("servo", r"^xkrum\."),
     ("bias", r"^xbias\."),
 )

@@ -3,9 +3,11 @@ boctrim datasheet
 
 boctrim is a single readout channel for a hybrid pixel detector in SKY130. A cascoded charge
 amplifier integrates the sensor charge on a 10 fF MIM capacitor, a Krummenacher pair discharges
-it at a constant I_dis = 20 nA, and a discriminator marks the time over threshold, so that
-ToT = Q/I_dis. A separate low-pass servo takes the sensor leakage (0 to 20 nA) at the input, so the
-discharge current and the baseline do not depend on it.
+it at a constant I_dis of about 20 nA, and a discriminator marks the time over threshold, so that
+ToT = Q/I_dis plus a constant of about 85 ns. A separate low-pass servo takes the sensor leakage
+(0 to 20 nA) at the input, so the discharge current and the baseline do not depend on it. The
+servo's input is held while HIT is high after calibration and for about 0.5 us after it falls, so
+a hit leaves the baseline where it was.
 
 At power-up a successive-approximation controller trims the threshold with the input quiet. The
 trim current flows through R_TRIM = 32 kOhm in the feedback of a replica transconductor that holds
@@ -28,7 +30,7 @@ Pins
      - analog and logic supply
    * - IN
      - analog in
-     - about 0.45 V
+     - about 0.60 V at tt
      - sensor input; signal and leakage current leave IN
    * - IREF
      - analog in
@@ -82,7 +84,7 @@ and drops CAL. It never shortens SETTLE, and DONE waits for SETTLE to end.
      - Use
    * - WAIT_START
      - 1024 cycles
-     - wait from reset to the first bit (64 in the cal bench, which starts settled)
+     - wait from reset to the first bit (256 in the cal bench, which starts settled)
    * - SETTLE_CYCLES
      - 512 cycles
      - servo start-up after reset (16 in the cal bench)
@@ -91,15 +93,15 @@ and drops CAL. It never shortens SETTLE, and DONE waits for SETTLE to end.
      - settling of each trial code
    * - VOTE_CYCLES
      - 256 cycles
-     - vote window, one vote every second cycle
+     - vote window, one vote every second cycle (8 in the cal bench)
 
 Results
 -------
 
 The figures below come from schematic simulation only, in one sign-off run at the three corners
-(tt at 1.8 V and 27 C, ss_cold at 1.62 V and -20 C, ff_hot at 1.98 V and 70 C), at commit b0be8b7.
-README.md holds the full table with the corners. The ENC is an estimate from .noise, because
-ngspice has no periodic noise analysis.
+(tt at 1.8 V and 27 C, ss_cold at 1.62 V and -20 C, ff_hot at 1.98 V and 70 C), made by the CI
+script in a clean clone at commit 7b5c6f2. README.md holds the full table with every corner. The
+ENC is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -109,45 +111,57 @@ ngspice has no periodic noise analysis.
      - Worst corner
      - Limit
    * - ENC at 10 nA leakage
-     - 257 e-
-     - 278 e- (ff_hot)
+     - 239.9 e-
+     - 262.7 e- (ff_hot)
      - 200 e-
    * - Peaking time
-     - 53.8 ns
-     - 62.5 ns (ff_hot)
+     - 45.7 ns
+     - 49.0 ns (ff_hot)
      - 50 ns
    * - ToT of 20 fC after calibration at 20 nA
-     - 1311 ns
+     - 1066 ns
      -
      - 900 to 1100 ns
    * - ToT INL, 2 to 20 fC
-     - 2.76%
-     - 3.22% (ss_cold)
+     - 1.55%
+     - 1.55% (tt)
      - 4%
-   * - Trim step DNL, 20 mismatch samples
-     - 0.14 LSB worst over all corners
+   * - Threshold dispersion after calibration, 20 samples
+     - 45.5 e-
      -
+     - 60 e-
+   * - Trim range over pre-trim spread, 20 samples
+     - 9.78
+     -
+     - at least 5
+   * - Trim step DNL, 20 mismatch samples
+     - 0.127 LSB
+     - 0.142 LSB (ss_cold)
      - 0.5 LSB
    * - Baseline shift, 0 to 20 nA
-     - 0.64 mV
-     - 3.58 mV (ss_cold)
+     - 1.44 mV
+     - 1.48 mV (ff_hot)
      - 50 mV
    * - Phase margin, CSA loop
-     - 53.0 deg
-     - 45.1 deg (ff_hot)
+     - 58.8 deg
+     - 53.1 deg (ff_hot)
      - 50 deg
-   * - Phase margin, servo loop
-     - 89.6 deg
-     - 89.3 deg (ss_cold)
+   * - Phase margin, servo loop at 20 nA
+     - 63.4 deg
+     - 58.4 deg (ff_hot)
      - 50 deg
    * - Phase margin, replica loop
-     - 70.1 deg
-     - 65.6 deg (ff_hot)
+     - 70.7 deg
+     - 66.5 deg (ff_hot)
      - 50 deg
    * - Analog power with IREF
-     - 34.9 uW
+     - 35.4 uW
      -
      - 40 uW
+
+The discriminator takes 50 ns to rise and 64 ns to fall at 10 mV of overdrive and 103 and 130 ns
+at 2 mV (tt, disc bench). VTHR is VREF + 5 mV, which fires a 1000 e- pulse (9.7 mV at tt) with
+about 4.7 mV of overdrive.
 
 .. image:: plots/tot_tt.png
 
@@ -156,9 +170,11 @@ ngspice has no periodic noise analysis.
 Known limitations
 -----------------
 
-The discharge runs near 16 nA rather than 20 nA, because the Krummenacher pair splits 16/20 nA at
-balance (one drain at IN, the other at VDD), so ToT of 20 fC is 1311 ns at tt. The discriminator
-takes 55 ns to rise at 10 mV overdrive and 96 ns to fall, so short pulses near 1000 e- pass unseen
-and the calibrated thresholds lie between 145 and 4072 e-. Two of the 20 mismatch samples rail at
-code 31. After the supply ramp, the baseline at the first vote is off by 44 mV at ss_cold and by
-6.4 mV with no leakage at tt. Every such row is listed in signoff/pending with its reason.
+The ENC misses its limit at every corner. The noise at IN outside the CSA (the weak-inversion
+Krummenacher pair, its tail, the discharge and servo sources and the 10 nA leakage itself) gives
+166 e- at tt and 178 e- at ff_hot, so the CSA would need several times the current that the 40 uW
+limit leaves. The discriminator does not fire on a 1000 e- pulse that peaks only 2 mV above VTH,
+and its offset sigma is 2.19 mV against a 1.7 mV budget; the trim covers it with a cover of 9.8.
+A 3 um2 Krummenacher pair spreads I_dis by 4.6% sigma over 20 samples, against 3.7% for the
+30 um2 pair of the plan, which could not follow OUT back down after a hit. Every row that is still
+open is listed in signoff/pending with its reason.

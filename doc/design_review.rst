@@ -136,7 +136,8 @@ covers it.
      - ENC was 257 e- at tt. The current sources at IN ran in weak or moderate inversion, the CSA
        load had a high gm, and the peak was only 0.6 q/Cf.
      - Sources at IN long and strongly inverted with filtered gate lines, a filtered CSA bias,
-       and enc prints its ENC split by source.
+       no pedestal sink, and enc prints its ENC split by source. The ENC is still over its limit
+       (239.9 e- at tt, 262.7 at ff_hot) and stays open.
      - enc at every corner
    * - C4
      - The CSA loop had 53 deg at tt and 45 deg at ff_hot, with 54 ns of peaking. The pair's
@@ -147,9 +148,8 @@ covers it.
    * - C5
      - ToT of 20 fC was 1311 ns. The pair split 16/20 nA at balance because its drains sat at IN
        and at VDD, and the discriminator took 78 ns at 5.5 mV of overdrive.
-     - A 30 um2 pair whose out-side drain a cascode holds at the level of IN, so I_dis is the
-       half tail. VTHR is set from the measured gain with margin for the discriminator's
-       overdrive.
+     - A pair whose out-side drain a cascode holds at the level of IN, so I_dis is the half
+       tail. VTHR is set from the measured gain with margin for the discriminator's overdrive.
      - chan (tot20_ns), tot, disc (delays at 2 and 10 mV)
    * - C6
      - A 20 fC hit left the baseline 6.6 mV low, recovering at 0.2 mV/us, because the servo
@@ -260,3 +260,9 @@ reviewer worked each case by hand and with single-device runs at the three corne
      - enc prints every device's share in groups, with the rest as "other". The groups add up to
        the total in quadrature, and the split fails otherwise.
      - enc
+
+The pair of the plan (30 um2 devices) was built and then given up. Its common source could not
+follow OUT back down after a hit, and OUT fell 170 mV below its baseline after 10 fC (chan, tt).
+The pair now has 3 um2 devices, an 8 fF capacitor from OUT to the common source and a tail 4%
+stronger, and the servo hold outlasts HIT by about 0.5 us. I_dis then spreads 4.6% sigma over 20
+samples at tt, against 3.7% for the 30 um2 pair. doc/failures.rst records each step with its run.

@@ -373,11 +373,19 @@ Small NMOS pair and its lead capacitor
    fallen, the servo also took in the undershoot and moved the baseline. An 8 fF MIM capacitor
    from OUT to the common source lets the common source follow OUT without lag (the out side
    carries the tail during a hit, so the capacitor takes nothing from the discharge), and the
-   servo hold is stretched by about 0.6 us after HIT falls. chan then gives one pulse a hit and
+   servo hold is stretched by about 0.5 us after HIT falls. chan then gives one pulse a hit and
    a baseline within 0.3 mV of its pre-hit value 4 us later at every corner, with 53.7 deg of CSA
    margin at ff_hot. I_dis (the IN-side current at balance) is 20.6 nA with 4.6% sigma over 20
    mismatch samples at tt (own operating point with 10 nA leakage), against 3.7% for the 30 um2
    pair.
+
+Dispersion with the faster CSA
+   Before the CSA's input was resized to 56/0.25 with about 30 fF on OUT, the calibrated
+   thresholds spread 75 e- rms over the 20 samples at tt (697 to 947 e-, cal at commit 656d4d1),
+   against the 60 e- limit and about 23 e- of quantization. With the slower rise of the resized
+   CSA they spread 45.5 e- (cal in the CI run at commit 7b5c6f2). Why the rise matters is a guess,
+   not measured: a faster pulse sees less first-stage gain in the discriminator, so more of the
+   later stages' offset reaches the input than the calibration, which works at DC, trims.
 
 Faster start-up of the pair's bias
    Removing the 0.2 pF MIM on ib_krum and the 0.8 pF capacitor on the tail gate, and shortening
