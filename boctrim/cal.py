@@ -15,8 +15,13 @@ from boctrim.waveform import CODE_BITS, MeasureError, decode, read_wrdata, value
 ELECTRON_C = 1.602176634e-19
 CLOCK_S = 20e-9
 RESET_AT_S = 100e-9
-FIRST_VOTE_CYCLE = 256 + 64
-SEARCH_CYCLES = 256 + 5 * (64 + 8)
+# the short logic build (Makefile, trim_sar_short.vvp): cycles from reset to the first trial code,
+# settling cycles of each trial code (the RTL default) and the vote window of each bit
+WAIT_START_CYCLES = 256
+BIT_WAIT_CYCLES = 64
+VOTE_CYCLES = 8
+FIRST_VOTE_CYCLE = WAIT_START_CYCLES + BIT_WAIT_CYCLES
+SEARCH_CYCLES = WAIT_START_CYCLES + len(CODE_BITS) * (BIT_WAIT_CYCLES + VOTE_CYCLES)
 VTHR_MV = 5.0
 RANGE_VTHR_MV = 45.0
 LSB_MV = 0.8

@@ -9,7 +9,11 @@ from boctrim.waveform import CODE_BITS, MeasureError, crossings, decode, read_wr
 COLUMNS = ["hit", "done", "c4", "c3", "c2", "c1", "c0", "out", "supply"]
 RESET_RELEASE_S = 2e-6
 CLOCK_S = 20e-9
-FIRST_VOTE_CYCLE = 1024 + 64
+# the full logic build (RTL defaults): cycles from reset to the first trial code and settling cycles
+# of each trial code
+WAIT_START_CYCLES = 1024
+BIT_WAIT_CYCLES = 64
+FIRST_VOTE_CYCLE = WAIT_START_CYCLES + BIT_WAIT_CYCLES
 HIT_TIMES_S = (58e-6, 64e-6, 70e-6)
 HIT_WINDOW_S = 4e-6
 LSB_V = 0.8e-3
