@@ -121,6 +121,7 @@ Run the channel at typical (power-up, self-calibration and three hits):
     make chan
 
 Run the tests (logic build, Python tests, and `signoff run` on every configuration in signoff/;
-about 20 minutes on 8 cores and 140 CPU-minutes, most of it in cal):
+19 to 24 minutes on 8 cores and 139 to 175 CPU-minutes in the `.ci/run` of clean clones at
+7b5c6f2 and 3068637, most of it in cal):
 
     make test
