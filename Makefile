@@ -63,6 +63,32 @@ sar-cosim: $(LOGIC_BUILD)/trim_sar_short.vvp
 	@grep -qE '^code_end = 2\.1(0*)e\+01$$' $(LOGIC_BUILD)/sar_cosim.log || { echo "error: d_cosim run did not end at code 21" >&2; exit 1; }
 	@grep -qE '^done_end = 1(\.0*)?e\+00$$' $(LOGIC_BUILD)/sar_cosim.log || { echo "error: d_cosim run did not raise done" >&2; exit 1; }
 
+# layouts, one Magic script a block, written as GDS into build/layout
+MAGIC ?= magic
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_BUILD := build/layout
+LAYOUTS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+
+.PHONY: layout magic-present
+
+layout: $(LAYOUTS:%=$(LAYOUT_BUILD)/%.gds)
+
+magic-present:
+	@command -v $(MAGIC) >/dev/null 2>&1 || { echo "error: $(MAGIC) not found, the layouts need Magic" >&2; exit 1; }
+	@test -f $(MAGICRC) || { echo "error: $(MAGICRC) not found, set PDK_ROOT and PDK" >&2; exit 1; }
+
+$(LAYOUT_BUILD):
+	mkdir -p $@
+
+# A .mag left from an earlier run would be loaded under the new drawing, so each
+# block starts from nothing.
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/draw.tcl | magic-present $(LAYOUT_BUILD)
+	rm -f $@ $(LAYOUT_BUILD)/$*.mag
+	cd $(LAYOUT_BUILD) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 \
+		|| { cat $*.log >&2; exit 1; }
+	@test -s $@ || { echo "error: Magic wrote no $@, see $(LAYOUT_BUILD)/$*.log" >&2; exit 1; }
+
 # channel at typical, and the whole check
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -75,7 +101,7 @@ chan: logic
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: logic pytest signoff
+test: logic layout pytest signoff
