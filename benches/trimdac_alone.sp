@@ -1,6 +1,6 @@
 trim dac alone, current into sum over the 32 codes
 
-* supply
+* supply through 1 Ohm, as in the channel benches
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 

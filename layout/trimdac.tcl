@@ -17,17 +17,18 @@ proc device {name type x y args} {
     place $name $type [num $x] [num $y] nf 1 viagb 100 viagt 100 {*}$args
 }
 
-proc busy {index} {expr {-1.0 - 0.8 * $index}}
+proc bus_y {index} {expr {-1.0 - 0.8 * $index}}
 
 # sink unit array, top row first
 # b4 to b0 are the bit units, rf the reference units, sk the sinks that set
-# vbn and dm the dummies. Every group has its centroid on the centre tile, so
-# a linear gradient cancels in each. Bits 4, 3 and 1 and the sinks also have
-# the core's mean of x^2 and of y^2, so any quadratic gradient along the axes
-# cancels in them. Bit 2 keeps 0.5 tile^2 less in y^2, the reference 0.67
-# more in both, and bit 0 on the centre tile 4 less in both. The counts allow
-# no better, because exact means for four units need the four (+-2, +-2)
-# tiles, which bit 1 holds.
+# vbn and dm the dummies, whose gate, drain and source are on vss. Every group
+# has its centroid on the centre tile, so a linear gradient cancels in each.
+# Bits 4, 3 and 1 and the sinks also have the core's mean of x^2 and of y^2,
+# so a quadratic gradient along either axis cancels in them. Bit 2 keeps
+# 0.5 tile^2 less in y^2, where a tile is 3.85 um against 24.5 um in x, the
+# reference 0.67 more in both, and bit 0 on the centre tile 4 less in both.
+# Exact means for bit 2 would need all four (+-2, +-2) tiles, and bit 1 needs
+# two of them.
 set unit_map {
     {dm dm dm dm dm dm dm dm dm}
     {dm dm b3 b4 b3 b4 b4 sk dm}
@@ -85,14 +86,14 @@ for {set row 0} {$row < $map_rows} {incr row} {
     foreach entry [lindex $unit_map $row] {
         set x [expr {$column * $unit_pitch_x}]
         dict incr count $entry
-        set n [dict get $count $entry]
+        set number [dict get $count $entry]
         switch -glob $entry {
             dm {
-                device xdummy[format %02d $n] nfet_01v8 $x $y w 1.5 l 20 topc 0
+                device xdummy[format %02d $number] nfet_01v8 $x $y w 1.5 l 20 topc 0
                 wire m1 [expr {$x + 0.455}] $y [expr {$x + 20.975}] [expr {$y + 0.9}]
             }
             sk {
-                device xsink$n nfet_01v8 $x $y w 1.5 l 20 topc 0
+                device xsink$number nfet_01v8 $x $y w 1.5 l 20 topc 0
                 wire m1 [expr {$x + 0.455}] [expr {$y + 2.28}] [expr {$x + 0.685}] [expr {$y + 2.65}]
                 stack [expr {$x + 10}] [expr {$y + 0.51}] 1 2 across
                 stack [expr {$x + 20.86}] [expr {$y + 1.2}] 1 2
@@ -100,12 +101,12 @@ for {set row 0} {$row < $map_rows} {incr row} {
             }
             default {
                 if {$entry eq "rf"} {
-                    set unit xref$n
-                    set cascode xrefcasc$n
+                    set unit xref$number
+                    set cascode xrefcasc$number
                 } else {
                     set bit [string index $entry 1]
-                    set unit xunit${bit}_[format %02d $n]
-                    set cascode xcasc${bit}_[format %02d $n]
+                    set unit xunit${bit}_[format %02d $number]
+                    set cascode xcasc${bit}_[format %02d $number]
                 }
                 device $unit nfet_01v8 $x $y w 1.5 l 20 topc 0
                 device $cascode nfet_01v8 [expr {$x + $cascode_dx}] $y w 2 l 0.5 botc 0
@@ -159,7 +160,7 @@ proc bus_reach {index x} {
 dict for {key top} $track_top {
     lassign [split $key ,] column track
     set track_x [expr {$column * $unit_pitch_x + 3 + 2 * $track}]
-    set bus [busy $track]
+    set bus [bus_y $track]
     wire m3 [expr {$track_x - 0.165}] [expr {$bus - 0.185}] [expr {$track_x + 0.165}] [expr {$top + 2.085}]
     stack $track_x $bus 2 3
     bus_reach $track $track_x
@@ -170,61 +171,59 @@ dict for {key top} $track_top {
 # switch into vdd. The group line drops on metal3 beside the bit tracks.
 set port_index {4 2 3 3 2 4 1 5 0 6}
 for {set bit 0} {$bit < 5} {incr bit} {
-    set bx [expr {($bit + 1) * $unit_pitch_x + 10}]
-    set ny $switch_y
-    set py $logic_y
+    set slice_x [expr {($bit + 1) * $unit_pitch_x + 10}]
 
-    device xinvn$bit nfet_01v8 $bx $ny w 0.42 l 0.15 topc 0
-    device xinvp$bit pfet_01v8 $bx $py w 0.84 l 0.15 topc 0
-    device xbufn$bit nfet_01v8 [expr {$bx + 3.5}] $ny w 0.42 l 0.15 topc 0
-    device xbufp$bit pfet_01v8 [expr {$bx + 3.5}] $py w 0.84 l 0.15 topc 0
-    device xsteer$bit nfet_01v8 [expr {$bx + 6}] $ny w 1 l 0.5 topc 0
-    device xdump$bit nfet_01v8 [expr {$bx + 9}] $ny w 1 l 0.5 topc 0
+    device xinvn$bit nfet_01v8 $slice_x $switch_y w 0.42 l 0.15 topc 0
+    device xinvp$bit pfet_01v8 $slice_x $logic_y w 0.84 l 0.15 topc 0
+    device xbufn$bit nfet_01v8 [expr {$slice_x + 3.5}] $switch_y w 0.42 l 0.15 topc 0
+    device xbufp$bit pfet_01v8 [expr {$slice_x + 3.5}] $logic_y w 0.84 l 0.15 topc 0
+    device xsteer$bit nfet_01v8 [expr {$slice_x + 6}] $switch_y w 1 l 0.5 topc 0
+    device xdump$bit nfet_01v8 [expr {$slice_x + 9}] $switch_y w 1 l 0.5 topc 0
 
     # inverter and buffer
     foreach offset {0 3.5} {
-        set x [expr {$bx + $offset}]
-        wire m1 [expr {$x + 0.455}] [expr {$ny + 1.2}] [expr {$x + 0.685}] [expr {$ny + 1.57}]
-        wire m1 [expr {$x + 0.455}] [expr {$py + 1.67}] [expr {$x + 0.685}] [expr {$py + 2.04}]
-        wire m1 [expr {$x - 0.61}] [expr {$ny + 0.395}] [expr {$x + 0.935}] [expr {$ny + 0.625}]
-        wire m1 [expr {$x - 0.61}] [expr {$py + 0.4}] [expr {$x + 0.935}] [expr {$py + 0.63}]
-        stack [expr {$x - 0.45}] [expr {$ny + 0.51}] 1 2 across
-        stack [expr {$x - 0.45}] [expr {$py + 0.515}] 1 2 across
-        wire m2 [expr {$x - 0.61}] [expr {$py + 0.385}] [expr {$x - 0.29}] [expr {$ny + 0.64}]
-        stack [expr {$x + 1.01}] [expr {$ny + 1.0}] 1 2
-        stack [expr {$x + 1.01}] [expr {$py + 1.25}] 1 2
-        wire m2 [expr {$x + 0.88}] [expr {$py + 1.09}] [expr {$x + 1.14}] [expr {$ny + 1.16}]
+        set x [expr {$slice_x + $offset}]
+        wire m1 [expr {$x + 0.455}] [expr {$switch_y + 1.2}] [expr {$x + 0.685}] [expr {$switch_y + 1.57}]
+        wire m1 [expr {$x + 0.455}] [expr {$logic_y + 1.67}] [expr {$x + 0.685}] [expr {$logic_y + 2.04}]
+        wire m1 [expr {$x - 0.61}] [expr {$switch_y + 0.395}] [expr {$x + 0.935}] [expr {$switch_y + 0.625}]
+        wire m1 [expr {$x - 0.61}] [expr {$logic_y + 0.4}] [expr {$x + 0.935}] [expr {$logic_y + 0.63}]
+        stack [expr {$x - 0.45}] [expr {$switch_y + 0.51}] 1 2 across
+        stack [expr {$x - 0.45}] [expr {$logic_y + 0.515}] 1 2 across
+        wire m2 [expr {$x - 0.61}] [expr {$logic_y + 0.385}] [expr {$x - 0.29}] [expr {$switch_y + 0.64}]
+        stack [expr {$x + 1.01}] [expr {$switch_y + 1.0}] 1 2
+        stack [expr {$x + 1.01}] [expr {$logic_y + 1.25}] 1 2
+        wire m2 [expr {$x + 0.88}] [expr {$logic_y + 1.09}] [expr {$x + 1.14}] [expr {$switch_y + 1.16}]
     }
-    wire m2 [expr {$bx + 0.88}] [expr {$ny - 1.15}] [expr {$bx + 3.21}] [expr {$ny - 0.85}]
-    pin code$bit m2 [dict get $port_index $bit] [num [expr {$bx - 0.61}]] [num [expr {$py + 0.7}]] \
-        [num [expr {$bx - 0.29}]] [num [expr {$py + 1.3}]]
+    wire m2 [expr {$slice_x + 0.88}] [expr {$switch_y - 1.15}] [expr {$slice_x + 3.21}] [expr {$switch_y - 0.85}]
+    pin code$bit m2 [dict get $port_index $bit] [num [expr {$slice_x - 0.61}]] [num [expr {$logic_y + 0.7}]] \
+        [num [expr {$slice_x - 0.29}]] [num [expr {$logic_y + 1.3}]]
 
     # switch gates, codebuf to steer and codeinv to dump
-    wire m1 [expr {$bx + 5.39}] [expr {$ny + 0.395}] [expr {$bx + 6.8}] [expr {$ny + 0.625}]
-    stack [expr {$bx + 5.55}] [expr {$ny + 0.51}] 1 2 across
-    wire m2 [expr {$bx + 4.38}] [expr {$ny + 0.36}] [expr {$bx + 5.71}] [expr {$ny + 0.66}]
-    wire m1 [expr {$bx + 8.39}] [expr {$ny + 0.395}] [expr {$bx + 9.8}] [expr {$ny + 0.625}]
-    stack [expr {$bx + 8.55}] [expr {$ny + 0.51}] 1 2 across
-    wire m2 [expr {$bx + 8.4}] [expr {$ny - 2.185}] [expr {$bx + 8.7}] [expr {$ny + 0.64}]
-    stack [expr {$bx + 8.55}] [expr {$ny - 2.0}] 2 3
-    stack [expr {$bx + 1.01}] [expr {$ny - 2.0}] 2 3
-    wire m3 [expr {$bx + 0.845}] [expr {$ny - 2.15}] [expr {$bx + 8.715}] [expr {$ny - 1.85}]
+    wire m1 [expr {$slice_x + 5.39}] [expr {$switch_y + 0.395}] [expr {$slice_x + 6.8}] [expr {$switch_y + 0.625}]
+    stack [expr {$slice_x + 5.55}] [expr {$switch_y + 0.51}] 1 2 across
+    wire m2 [expr {$slice_x + 4.38}] [expr {$switch_y + 0.36}] [expr {$slice_x + 5.71}] [expr {$switch_y + 0.66}]
+    wire m1 [expr {$slice_x + 8.39}] [expr {$switch_y + 0.395}] [expr {$slice_x + 9.8}] [expr {$switch_y + 0.625}]
+    stack [expr {$slice_x + 8.55}] [expr {$switch_y + 0.51}] 1 2 across
+    wire m2 [expr {$slice_x + 8.4}] [expr {$switch_y - 2.185}] [expr {$slice_x + 8.7}] [expr {$switch_y + 0.64}]
+    stack [expr {$slice_x + 8.55}] [expr {$switch_y - 2.0}] 2 3
+    stack [expr {$slice_x + 1.01}] [expr {$switch_y - 2.0}] 2 3
+    wire m3 [expr {$slice_x + 0.845}] [expr {$switch_y - 2.15}] [expr {$slice_x + 8.715}] [expr {$switch_y - 1.85}]
 
     # group line onto both switches
-    stack [expr {$bx + 6.57}] [expr {$ny + 1.3}] 1 3
-    stack [expr {$bx + 9.57}] [expr {$ny + 1.3}] 1 3
-    wire m3 [expr {$bx + 6.405}] [expr {$ny + 1.115}] [expr {$bx + 9.735}] [expr {$ny + 1.485}]
-    set bus [busy $bit]
-    wire m3 [expr {$bx + 7.835}] [expr {$ny + 1.115}] [expr {$bx + 8.165}] [expr {$bus + 0.185}]
-    stack [expr {$bx + 8}] $bus 2 3
-    bus_reach $bit [expr {$bx + 8}]
+    stack [expr {$slice_x + 6.57}] [expr {$switch_y + 1.3}] 1 3
+    stack [expr {$slice_x + 9.57}] [expr {$switch_y + 1.3}] 1 3
+    wire m3 [expr {$slice_x + 6.405}] [expr {$switch_y + 1.115}] [expr {$slice_x + 9.735}] [expr {$switch_y + 1.485}]
+    set bus [bus_y $bit]
+    wire m3 [expr {$slice_x + 7.835}] [expr {$switch_y + 1.115}] [expr {$slice_x + 8.165}] [expr {$bus + 0.185}]
+    stack [expr {$slice_x + 8}] $bus 2 3
+    bus_reach $bit [expr {$slice_x + 8}]
 
     # steer into sum, dump into vdd
-    stack [expr {$bx + 7.36}] [expr {$ny + 1.3}] 1 2
-    wire m2 [expr {$bx + 7.23}] [expr {$ny + 1.14}] [expr {$bx + 7.49}] [expr {$sum_y + 0.15}]
-    stack [expr {$bx + 10.36}] [expr {$ny + 1.3}] 1 2
-    wire m2 [expr {$bx + 10.23}] [expr {$py - 0.16}] [expr {$bx + 10.49}] [expr {$ny + 1.46}]
-    stack [expr {$bx + 10.36}] $py 1 2
+    stack [expr {$slice_x + 7.36}] [expr {$switch_y + 1.3}] 1 2
+    wire m2 [expr {$slice_x + 7.23}] [expr {$switch_y + 1.14}] [expr {$slice_x + 7.49}] [expr {$sum_y + 0.15}]
+    stack [expr {$slice_x + 10.36}] [expr {$switch_y + 1.3}] 1 2
+    wire m2 [expr {$slice_x + 10.23}] [expr {$logic_y - 0.16}] [expr {$slice_x + 10.49}] [expr {$switch_y + 1.46}]
+    stack [expr {$slice_x + 10.36}] $logic_y 1 2
 }
 set first_slice [expr {$unit_pitch_x + 10}]
 set last_slice [expr {5 * $unit_pitch_x + 10}]
@@ -243,11 +242,11 @@ for {set row 0} {$row < $source_rows} {incr row} {
     foreach entry [lindex $source_map $row] {
         set x [expr {$source_x0 + $column * $source_pitch_x}]
         dict incr count $entry
-        set n [dict get $count $entry]
+        set number [dict get $count $entry]
         set name [dict get {dm xsourcedummy pd xpedestal di xdiode rs xrefsource cs xcassource} $entry]
-        if {$entry eq "pd" || $entry eq "dm"} {set n [format %02d $n]}
-        if {$entry eq "cs"} {set n ""}
-        device $name$n pfet_01v8 $x $y w 1 l 3 topc 0
+        if {$entry eq "pd" || $entry eq "dm"} {set number [format %02d $number]}
+        if {$entry eq "cs"} {set number ""}
+        device $name$number pfet_01v8 $x $y w 1 l 3 topc 0
         if {$entry eq "dm"} {
             wire m1 [expr {$x + 0.455}] $y [expr {$x + 3.975}] [expr {$y + 0.9}]
         } else {
@@ -287,7 +286,7 @@ wire m3 [expr {$ib_x - 0.165}] [expr {$source_pitch_y + 0.33}] [expr {$ib_x + 0.
     [expr {($source_rows - 2) * $source_pitch_y + 0.7}]
 
 # source tracks: sum and vbd down to the buses, vcas to the unit array's line
-set source_bus [list $sum_y [busy 5] $vcas_bus_y]
+set source_bus [list $sum_y [bus_y 5] $vcas_bus_y]
 set sum_high 0
 set vcas_high 0
 dict for {key top} $source_top {
@@ -307,7 +306,7 @@ bus_reach 5 $vbd_x
 # buses
 dict for {index ends} $bus_ends {
     lassign $ends low high
-    set y [busy $index]
+    set y [bus_y $index]
     wire m2 [expr {$low - 0.2}] [expr {$y - 0.15}] [expr {$high + 0.2}] [expr {$y + 0.15}]
 }
 wire m2 [expr {$first_slice + 7.23}] [expr {$sum_y - 0.15}] [expr {$sum_high + 0.2}] [expr {$sum_y + 0.15}]
@@ -315,50 +314,48 @@ wire m2 [expr {$vcas_x - 0.15}] [expr {$vcas_bus_y - 0.15}] [expr {$vcas_high + 
 stack $vcas_x $vcas_bus_y 2 3
 
 # vbd helper and followers, start kick
-set by $bias_y
 for {set i 0} {$i < 8} {incr i} {
     set x [expr {$source_x0 + 2.9 * $i}]
     set name [expr {$i == 0 ? "xhelper" : "xfollow$i"}]
-    device $name nfet_01v8 $x $by w 1 l 1 topc 0
-    stack [expr {$x + 1.215}] [expr {$by + 0.51}] 1 2 across
-    stack [expr {$x + 0.57}] [expr {$by + 1.3}] 1 2
-    wire m2 [expr {$x + 0.44}] [expr {$by + 1.14}] [expr {$x + 0.7}] [expr {$by + 3.45}]
+    device $name nfet_01v8 $x $bias_y w 1 l 1 topc 0
+    stack [expr {$x + 1.215}] [expr {$bias_y + 0.51}] 1 2 across
+    stack [expr {$x + 0.57}] [expr {$bias_y + 1.3}] 1 2
+    wire m2 [expr {$x + 0.44}] [expr {$bias_y + 1.14}] [expr {$x + 0.7}] [expr {$bias_y + 3.45}]
     if {$i == 0} {
-        wire m1 [expr {$x + 0.735}] [expr {$by + 0.395}] [expr {$x + 1.975}] [expr {$by + 0.625}]
-        wire m1 [expr {$x + 1.745}] [expr {$by + 0.395}] [expr {$x + 1.975}] [expr {$by + 0.8}]
+        wire m1 [expr {$x + 0.735}] [expr {$bias_y + 0.395}] [expr {$x + 1.975}] [expr {$bias_y + 0.625}]
+        wire m1 [expr {$x + 1.745}] [expr {$bias_y + 0.395}] [expr {$x + 1.975}] [expr {$bias_y + 0.8}]
     } else {
-        stack [expr {$x + 1.86}] [expr {$by + 1.3}] 1 3
+        stack [expr {$x + 1.86}] [expr {$bias_y + 1.3}] 1 3
     }
 }
 set kick_x [expr {$source_x0 + 2.9 * 8}]
-device xcaskick nfet_01v8 $kick_x $by w 1 l 4 topc 0
-stack [expr {$kick_x + 2.7}] [expr {$by + 0.51}] 1 2 across
-stack [expr {$kick_x + 4.86}] [expr {$by + 1.3}] 1 3
-stack [expr {$kick_x + 0.57}] [expr {$by + 1.3}] 1 2
-wire m2 [expr {$kick_x + 0.44}] [expr {$by + 1.14}] [expr {$kick_x + 0.7}] [expr {$diode_y + 0.66}]
-wire m2 [expr {$source_x0 + 1.055}] [expr {$by + 0.36}] [expr {$vbd_x + 0.15}] [expr {$by + 0.66}]
-wire m2 [expr {$vbn_x - 0.15}] [expr {$by + 3.15}] [expr {$source_x0 + 7 * 2.9 + 0.7}] [expr {$by + 3.45}]
-stack $vbn_x [expr {$by + 3.3}] 2 3
-wire m3 [expr {$source_x0 + 2.9 + 1.695}] [expr {$by + 1.115}] [expr {$source_right + 0.265}] [expr {$by + 1.485}]
-stack [expr {$source_right + 0.1}] [expr {$by + 1.3}] 1 3
-wire m3 [expr {$vbd_x - 0.165}] [expr {[busy 5] - 0.185}] [expr {$vbd_x + 0.165}] [expr {$by + 0.695}]
-stack $vbd_x [busy 5] 2 3
-stack $vbd_x [expr {$by + 0.51}] 2 3
-wire m1 218.2 [expr {$by - 0.115}] [expr {$kick_x + 5.4}] [expr {$by + 0.115}]
+device xcaskick nfet_01v8 $kick_x $bias_y w 1 l 4 topc 0
+stack [expr {$kick_x + 2.7}] [expr {$bias_y + 0.51}] 1 2 across
+stack [expr {$kick_x + 4.86}] [expr {$bias_y + 1.3}] 1 3
+stack [expr {$kick_x + 0.57}] [expr {$bias_y + 1.3}] 1 2
+wire m2 [expr {$kick_x + 0.44}] [expr {$bias_y + 1.14}] [expr {$kick_x + 0.7}] [expr {$diode_y + 0.66}]
+wire m2 [expr {$source_x0 + 1.055}] [expr {$bias_y + 0.36}] [expr {$vbd_x + 0.15}] [expr {$bias_y + 0.66}]
+wire m2 [expr {$vbn_x - 0.15}] [expr {$bias_y + 3.15}] [expr {$source_x0 + 7 * 2.9 + 0.7}] [expr {$bias_y + 3.45}]
+stack $vbn_x [expr {$bias_y + 3.3}] 2 3
+wire m3 [expr {$source_x0 + 2.9 + 1.695}] [expr {$bias_y + 1.115}] [expr {$source_right + 0.265}] [expr {$bias_y + 1.485}]
+stack [expr {$source_right + 0.1}] [expr {$bias_y + 1.3}] 1 3
+wire m3 [expr {$vbd_x - 0.165}] [expr {[bus_y 5] - 0.185}] [expr {$vbd_x + 0.165}] [expr {$bias_y + 0.695}]
+stack $vbd_x [bus_y 5] 2 3
+stack $vbd_x [expr {$bias_y + 0.51}] 2 3
+wire m1 218.2 [expr {$bias_y - 0.115}] [expr {$kick_x + 5.4}] [expr {$bias_y + 0.115}]
 
 # cascode-bias diode stack
-set dy $diode_y
 set upper_x [expr {$source_x0 + 21.9}]
-device xcasdiode2 nfet_01v8 $source_x0 $dy w 0.5 l 20 topc 0
-device xcasdiode1 nfet_01v8 $upper_x $dy w 0.5 l 20 topc 0
-wire m1 [expr {$source_x0 + 0.455}] [expr {$dy + 1.28}] [expr {$source_x0 + 0.685}] [expr {$dy + 1.65}]
-wire m1 [expr {$source_x0 + 20.745}] [expr {$dy + 0.9}] [expr {$upper_x + 0.685}] [expr {$dy + 1.2}]
-wire m1 [expr {$upper_x + 20.6}] [expr {$dy + 0.395}] [expr {$upper_x + 20.975}] [expr {$dy + 0.8}]
-stack [expr {$source_x0 + 10}] [expr {$dy + 0.51}] 1 2 across
-stack [expr {$upper_x + 10}] [expr {$dy + 0.51}] 1 2 across
-wire m2 [expr {$vcas_x - 0.15}] [expr {$dy + 0.36}] [expr {$upper_x + 10.16}] [expr {$dy + 0.66}]
-stack $vcas_x [expr {$dy + 0.51}] 2 3
-wire m1 218.2 [expr {$dy - 0.115}] [expr {$upper_x + 21.4}] [expr {$dy + 0.115}]
+device xcasdiode2 nfet_01v8 $source_x0 $diode_y w 0.5 l 20 topc 0
+device xcasdiode1 nfet_01v8 $upper_x $diode_y w 0.5 l 20 topc 0
+wire m1 [expr {$source_x0 + 0.455}] [expr {$diode_y + 1.28}] [expr {$source_x0 + 0.685}] [expr {$diode_y + 1.65}]
+wire m1 [expr {$source_x0 + 20.745}] [expr {$diode_y + 0.9}] [expr {$upper_x + 0.685}] [expr {$diode_y + 1.2}]
+wire m1 [expr {$upper_x + 20.6}] [expr {$diode_y + 0.395}] [expr {$upper_x + 20.975}] [expr {$diode_y + 0.8}]
+stack [expr {$source_x0 + 10}] [expr {$diode_y + 0.51}] 1 2 across
+stack [expr {$upper_x + 10}] [expr {$diode_y + 0.51}] 1 2 across
+wire m2 [expr {$vcas_x - 0.15}] [expr {$diode_y + 0.36}] [expr {$upper_x + 10.16}] [expr {$diode_y + 0.66}]
+stack $vcas_x [expr {$diode_y + 0.51}] 2 3
+wire m1 218.2 [expr {$diode_y - 0.115}] [expr {$upper_x + 21.4}] [expr {$diode_y + 0.115}]
 
 # ports
 pin sum m2 1 [num [expr {$first_slice + 7.23}]] [num [expr {$sum_y - 0.15}]] \
