@@ -1,0 +1,331 @@
+source [file join [file dirname [info script]] draw.tcl]
+load replica -silent
+box 0um 0um 0um 0um
+
+# rectangle offset from a device origin
+proc near {layer x y x1 y1 x2 y2} {
+    rect $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+}
+
+# horizontal and vertical wires of a given width, centred on a line
+proc hwire {layer x1 x2 y {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# metal1 to metal4, with a metal3 pad big enough on its own
+proc stack {x y} {
+    via $x $y 1 4
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# input pair, 20/0.6 pieces in own well with the body on src
+# The order D A B B A A B B A D puts both centroids in the middle, so a linear
+# gradient of threshold or oxide along x cancels, and the end dummies give
+# every piece the same neighbours.
+set pair_x 0.0
+set pair_y 22.1
+set pair_pitch 2.5
+set pair_order {dummy pos neg neg pos pos neg neg pos dummy}
+set count {pos 0 neg 0 dummy 0}
+set index 0
+foreach role $pair_order {
+    dict incr count $role
+    set x [expr {$pair_x + $index * $pair_pitch}]
+    if {$role eq "dummy"} {
+        set name xpair_dummy[dict get $count dummy]
+    } else {
+        set name x${role}_[dict get $count $role]
+    }
+    place $name pfet_01v8 $x $pair_y w 20 l 0.6 nf 1 viagb 100 viagt 100
+    near li $x $pair_y 0.085 2 0.485 19
+    switch $role {
+        dummy {
+            near li $x $pair_y 1.545 2 1.945 19
+            near m1 $x $pair_y 0.735 0.115 1.295 0.395
+            near m1 $x $pair_y 0.735 21.265 1.295 21.545
+        }
+        pos {
+            via [expr {$x + 1.46}] [expr {$pair_y + 4}] 1 2
+            via [expr {$x + 1.015}] [expr {$pair_y + 0.51}] 1 2 across
+        }
+        neg {
+            via [expr {$x + 1.46}] [expr {$pair_y + 6}] 1 2
+            via [expr {$x + 1.015}] [expr {$pair_y + 21.15}] 1 2 across
+        }
+    }
+    incr index
+}
+set pair_right [expr {$pair_x + 9 * $pair_pitch + 2.005}]
+rect m1 [expr {$pair_x + 0.025}] [expr {$pair_y - 0.115}] $pair_right [expr {$pair_y + 0.115}]
+rect m1 [expr {$pair_x + 0.025}] [expr {$pair_y + 21.545}] $pair_right [expr {$pair_y + 21.775}]
+
+# pair drains
+hwire m2 3.83 21.59 [expr {$pair_y + 4}] 0.3
+hwire m2 6.33 19.09 [expr {$pair_y + 6}] 0.3
+
+# cascodes, one well at vdd
+# Both sit in the middle of the row with a dummy at each end, so they see
+# the same edges and their drains are equally loaded.
+set cascode_x 7.7
+set cascode_y 14.6
+set cascode_pitch 2.4
+set index 0
+foreach name {xcascode_dummy1 xcasp xcasn xcascode_dummy2} {
+    set x [expr {$cascode_x + $index * $cascode_pitch}]
+    place $name pfet_01v8 $x $cascode_y w 4 l 0.5 nf 1 viagb 100 viagt 100
+    if {[string match *dummy* $name]} {
+        near li $x $cascode_y 0.085 1 0.485 4.5
+        near li $x $cascode_y 1.445 1 1.845 4.5
+        near m1 $x $cascode_y 0.735 0.115 1.195 0.395
+        near m1 $x $cascode_y 0.735 5.265 1.195 5.545
+    } else {
+        via [expr {$x + 0.57}] [expr {$cascode_y + 3.5}] 1 3
+        via [expr {$x + 1.36}] [expr {$cascode_y + 2.0}] 1 3
+        via [expr {$x + 0.965}] [expr {$cascode_y + 0.51}] 1 2 across
+    }
+    incr index
+}
+set cascode_right [expr {$cascode_x + 3 * $cascode_pitch + 1.905}]
+rect m1 [expr {$cascode_x + 0.025}] [expr {$cascode_y - 0.115}] $cascode_right [expr {$cascode_y + 0.115}]
+rect m1 [expr {$cascode_x + 0.025}] [expr {$cascode_y + 5.545}] $cascode_right [expr {$cascode_y + 5.775}]
+
+# dp and dn down to the cascode sources
+vwire m3 10.67 [expr {$cascode_y + 3.5}] [expr {$pair_y + 4}]
+via 10.67 [expr {$pair_y + 4}] 2 3
+vwire m3 13.07 [expr {$cascode_y + 3.5}] [expr {$pair_y + 6}]
+via 13.07 [expr {$pair_y + 6}] 2 3
+
+# cascode gates to vss on the load ring
+hwire m2 10.905 13.625 [expr {$cascode_y + 0.51}]
+vwire m2 11.065 13.69 [expr {$cascode_y + 0.51}] 0.26
+via 11.065 13.69 1 2
+
+# mirror load, stacked with a dummy above and below
+# The two devices share one edge, so a gradient along y acts only over one
+# 3 um pitch, and the dummies give both the same surroundings.
+set load_y 0.0
+set load_pitch 3.54
+set index 0
+foreach name {xload_dummy1 xloadn xloadp xload_dummy2} {
+    set y [expr {$load_y + $index * $load_pitch}]
+    place $name nfet_01v8 0 $y w 1.5 l 20 nf 1 viagb 100 viagt 100
+    near li 0 $y 0.085 0.9 0.485 2.15
+    if {[string match *dummy* $name]} {
+        near li 0 $y 20.945 0.9 21.345 2.15
+        near m1 0 $y 0.735 0.115 20.695 0.395
+        near m1 0 $y 0.735 2.675 20.695 2.955
+    }
+    incr index
+}
+
+# loadn drain to its gate, mirror from the cascode
+near m1 0 3.54 20.69 2.445 20.975 2.675
+near m1 0 3.54 20.745 2.2 20.975 2.675
+vwire m3 13.86 6.1 [expr {$cascode_y + 2.0}]
+via 13.86 6.1 1 3 across
+via 13.86 7.59 1 3 across
+
+# first: cascode, load, driver gate and miller bottom plate
+vwire m3 11.46 8.6 [expr {$cascode_y + 2.0}]
+via 11.46 8.6 2 3
+hwire m2 11.33 26.75 8.6
+via 20.86 8.6 1 2
+via 26.6 8.6 2 3
+rect m3 26.6 8.4 27.1 8.8
+
+# driver
+place xdrive nfet_01v8 22.5 0 w 4 l 1 nf 1 viagb 100 viagt 100
+near li 22.5 0 0.085 1 0.485 4.5
+rect m1 21.4 -0.115 22.53 0.115
+via 23.715 5.06 1 2 across
+vwire m2 23.715 5.06 8.6 0.26
+via 24.36 2.8 1 2
+hwire m2 24.23 25.63 2.8
+via 25.5 2.8 2 3
+
+# vth trunk
+set output_y 45.6
+vwire m3 25.5 2.8 [expr {$output_y + 3.5}]
+
+# output sources, bias diode and tail in one row at vdd
+# The four sources sit two on each side of the diode and the tail, so the
+# ratio of vth current to tail current holds under a linear gradient along x.
+set output_x 0.9
+set output_pitch 2.9
+set index 0
+foreach name {xrow_dummy1 xsource1 xsource2 xbias xtail xsource3 xsource4 xrow_dummy2} {
+    set x [expr {$output_x + $index * $output_pitch}]
+    place $name pfet_01v8 $x $output_y w 4 l 1 nf 1 viagb 100 viagt 100
+    near li $x $output_y 0.085 1 0.485 4.5
+    if {[string match *dummy* $name]} {
+        near li $x $output_y 1.945 1 2.345 4.5
+        near m1 $x $output_y 0.735 0.115 1.695 0.395
+        near m1 $x $output_y 0.735 5.265 1.695 5.545
+    } else {
+        via [expr {$x + 1.215}] [expr {$output_y + 0.51}] 1 2 across
+    }
+    switch -glob $name {
+        xsource* {via [expr {$x + 1.86}] [expr {$output_y + 3.5}] 1 2}
+        xbias {
+            near m1 $x $output_y 1.69 0.395 1.975 0.625
+            near m1 $x $output_y 1.745 0.395 1.975 0.9
+        }
+        xtail {
+            via [expr {$x + 1.86}] [expr {$output_y + 2.0}] 1 3
+            vwire m3 [expr {$x + 1.86}] [expr {$pair_y + 21.66}] [expr {$output_y + 2.0}]
+            via [expr {$x + 1.86}] [expr {$pair_y + 21.66}] 1 3
+        }
+    }
+    incr index
+}
+set output_right [expr {$output_x + 7 * $output_pitch + 2.405}]
+rect m1 [expr {$output_x + 0.025}] [expr {$output_y - 0.115}] $output_right [expr {$output_y + 0.115}]
+rect m1 [expr {$output_x + 0.025}] [expr {$output_y + 5.545}] $output_right [expr {$output_y + 5.775}]
+hwire m2 [expr {$output_x + $output_pitch + 1.055}] [expr {$output_x + 6 * $output_pitch + 1.375}] [expr {$output_y + 0.51}]
+hwire m2 [expr {$output_x + $output_pitch + 1.73}] 25.63 [expr {$output_y + 3.5}]
+via 25.5 [expr {$output_y + 3.5}] 2 3
+
+# trim resistor between two dummy strips, and the null resistor in two halves
+# Each dummy has both heads on its guard ring, so it is a shorted device.
+set resistor_y 22.5
+set trim_length 31.15
+set null_length 33.0
+foreach {name x length} [list xtrim_dummy1 27.5 $trim_length xtrim 29.45 $trim_length \
+        xtrim_dummy2 31.4 $trim_length xnull_1 33.55 $null_length xnull_2 35.5 $null_length] {
+    place $name res_high_po_0p35 $x $resistor_y l $length
+    if {[string match *dummy* $name]} {
+        near li $x $resistor_y 0.085 1.0 0.565 2.3
+        near li $x $resistor_y 0.085 [expr {$length + 3.0}] 0.565 [expr {$length + 4.3}]
+    }
+}
+set head_low [expr {$resistor_y + 1.65}]
+set trim_high [expr {$resistor_y + $trim_length + 3.64}]
+set null_high [expr {$resistor_y + $null_length + 3.64}]
+via 30.19 $head_low 1 2
+via 34.29 $head_low 1 2
+hwire m2 25.37 34.42 $head_low
+via 25.5 $head_low 2 3
+via 30.19 $trim_high 1 3
+vwire m3 30.19 [expr {$pair_y + 21.15}] $trim_high
+via 30.19 [expr {$pair_y + 21.15}] 2 3
+hwire m2 5.855 30.33 [expr {$pair_y + 21.15}]
+rect m1 34.165 [expr {$null_high - 0.2}] 36.365 [expr {$null_high + 0.2}]
+
+# miller capacitor, top plate comp reached on metal4
+place xcomp cap_mim_m3_1 27 0 w 20 l 20
+stack 36.24 $head_low
+rect m4 35.99 19.9 36.49 $head_low
+
+# cal buffers and transmission gates in one row over a routing channel
+# Gates leave to the left on metal2 and drop on metal3, drains and sources
+# drop on metal3, and the channel carries one metal2 track a signal.
+set logic_y 23.5
+set track {vsel 22.61 vref 22.01 vthr 21.41 cal 20.81 calinv 20.21 calbuf 19.61}
+proc to_track {x from net} {
+    global track
+    set y [dict get $track $net]
+    vwire m3 $x $y $from
+    via $x $y 2 3
+}
+proc gate_down {x y net} {
+    via [expr {$x + 0.79}] [expr {$y + 0.51}] 1 2 across
+    hwire m2 [expr {$x - 0.74}] [expr {$x + 0.95}] [expr {$y + 0.51}]
+    via [expr {$x - 0.6}] [expr {$y + 0.51}] 2 3
+    to_track [expr {$x - 0.6}] [expr {$y + 0.51}] $net
+}
+proc drain_down {x y middle net} {
+    via [expr {$x + 1.01}] [expr {$y + $middle}] 1 3
+    to_track [expr {$x + 1.01}] [expr {$y + $middle}] $net
+}
+proc pass_down {x y middle left right} {
+    via [expr {$x + 0.57}] [expr {$y + $middle}] 1 3
+    to_track [expr {$x + 0.57}] [expr {$y + $middle}] $left
+    via [expr {$x + 1.01}] [expr {$y + $middle}] 1 2
+    hwire m2 [expr {$x + 0.88}] [expr {$x + 2.34}] [expr {$y + $middle}]
+    via [expr {$x + 2.2}] [expr {$y + $middle}] 2 3
+    to_track [expr {$x + 2.2}] [expr {$y + $middle}] $right
+}
+proc source_rail {x y} {
+    near li $x $y 0.085 0.8 0.485 1.2
+}
+proc spare_pad {x y low high} {
+    near m1 $x $y 0.645 $low 0.935 [expr {$high + 0.06}]
+}
+
+place xcalinvp pfet_01v8 -25.5 $logic_y w 0.84 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad -25.5 $logic_y 1.875 2.105
+source_rail -25.5 $logic_y
+gate_down -25.5 $logic_y cal
+drain_down -25.5 $logic_y 1.25 calinv
+place xcalbufp pfet_01v8 -23.0 $logic_y w 0.84 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad -23.0 $logic_y 1.875 2.105
+source_rail -23.0 $logic_y
+gate_down -23.0 $logic_y calinv
+drain_down -23.0 $logic_y 1.25 calbuf
+place xrefp pfet_01v8 -19.5 $logic_y w 1 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad -19.5 $logic_y 2.035 2.265
+gate_down -19.5 $logic_y calinv
+pass_down -19.5 $logic_y 1.33 vref vsel
+place xthrp pfet_01v8 -16.0 $logic_y w 1 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad -16.0 $logic_y 2.035 2.265
+gate_down -16.0 $logic_y calbuf
+pass_down -16.0 $logic_y 1.33 vthr vsel
+rect nwell -25.765 [expr {$logic_y - 0.265}] -14.155 [expr {$logic_y + 2.925}]
+rect m1 -25.475 [expr {$logic_y - 0.115}] -14.445 [expr {$logic_y + 0.115}]
+
+place xcalinvn nfet_01v8 -12.5 $logic_y w 0.42 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad -12.5 $logic_y 1.365 1.595
+source_rail -12.5 $logic_y
+gate_down -12.5 $logic_y cal
+drain_down -12.5 $logic_y 0.995 calinv
+place xcalbufn nfet_01v8 -10.0 $logic_y w 0.42 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad -10.0 $logic_y 1.365 1.595
+source_rail -10.0 $logic_y
+gate_down -10.0 $logic_y calinv
+drain_down -10.0 $logic_y 0.995 calbuf
+place xrefn nfet_01v8 -6.5 $logic_y w 1 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad -6.5 $logic_y 1.945 2.175
+gate_down -6.5 $logic_y calbuf
+pass_down -6.5 $logic_y 1.285 vref vsel
+place xthrn nfet_01v8 -3.0 $logic_y w 1 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad -3.0 $logic_y 1.945 2.175
+gate_down -3.0 $logic_y calinv
+pass_down -3.0 $logic_y 1.285 vthr vsel
+rect m1 -12.475 [expr {$logic_y - 0.115}] -1.445 [expr {$logic_y + 0.115}]
+
+# channel tracks, vsel runs on into the pair
+hwire m2 -26.5 -13.1 [dict get $track cal]
+hwire m2 -24.49 -3.6 [dict get $track calinv]
+hwire m2 -21.99 -7.1 [dict get $track calbuf]
+hwire m2 -26.5 -5.93 [dict get $track vref]
+hwire m2 -26.5 -2.43 [dict get $track vthr]
+hwire m2 -17.3 21.175 [dict get $track vsel]
+
+# supplies on metal4
+stack 7.85 $cascode_y
+stack 7.85 $output_y
+vwire m4 7.85 $cascode_y $output_y 0.6
+stack -15.2 [expr {$logic_y + 2.66}]
+hwire m4 -15.2 7.85 [expr {$logic_y + 2.66}] 0.6
+stack -12.2 $logic_y
+vwire m4 -12.2 13.69 $logic_y 0.6
+hwire m4 -12.2 0.3 13.69 0.6
+stack 0.3 13.69
+
+# ports
+pin vref m2 1 -26.5 [expr {[dict get $track vref] - 0.13}] -26.0 [expr {[dict get $track vref] + 0.13}]
+pin vthr m2 2 -26.5 [expr {[dict get $track vthr] - 0.13}] -26.0 [expr {[dict get $track vthr] + 0.13}]
+pin cal m2 3 -26.5 [expr {[dict get $track cal] - 0.13}] -26.0 [expr {[dict get $track cal] + 0.13}]
+pin sum m3 4 30.04 46.0 30.34 47.0
+pin vth m3 5 25.35 30.0 25.65 31.0
+pin ib_rep m2 6 4.0 [expr {$output_y + 0.38}] 5.0 [expr {$output_y + 0.64}]
+pin vdd m1 7 1.0 [expr {$output_y + 5.545}] 3.0 [expr {$output_y + 5.775}]
+pin vss m1 8 1.0 -0.115 3.0 0.115
+
+gds write replica.gds
+quit -noprompt
