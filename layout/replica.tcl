@@ -123,6 +123,9 @@ foreach name {xload_dummy1 xloadn xloadp xload_dummy2} {
     incr index
 }
 
+# guard rings of the stack joined down the left side
+rect m1 0.025 [expr {$load_y - 0.115}] 0.255 [expr {$load_y + 3 * $load_pitch + 3.185}]
+
 # loadn drain to its gate, mirror from the cascode
 near m1 0 3.54 20.69 2.445 20.975 2.675
 near m1 0 3.54 20.745 2.2 20.975 2.675
