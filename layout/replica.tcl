@@ -224,34 +224,36 @@ place xcomp cap_mim_m3_1 27 0 w 20 l 20
 stack 36.24 $head_low
 rect m4 35.99 19.9 36.49 $head_low
 
-# cal buffers and transmission gates in one row over a routing channel
-# Gates leave to the left on metal2 and drop on metal3, drains and sources
-# drop on metal3, and the channel carries one metal2 track a signal.
-set logic_y 23.5
-set track {vsel 22.61 vref 22.01 vthr 21.41 cal 20.81 calinv 20.21 calbuf 19.61}
-proc to_track {x from net} {
-    global track
-    set y [dict get $track $net]
-    vwire m3 $x $y $from
-    via $x $y 2 3
+# cal buffers and transmission gates in one column beside a metal3 channel
+# Every terminal leaves to the right on metal2 and lands on its track.
+set logic_x 37.8
+set track {vsel 40.4 calinv 41.05 calbuf 41.7 cal 42.35 vref 43.0 vthr 43.65}
+set reach {}
+proc to_track {x y net} {
+    global track reach
+    set column [dict get $track $net]
+    hwire m2 [expr {$x - 0.13}] [expr {$column + 0.14}] $y
+    via $column $y 2 3
+    if {[dict exists $reach $net]} {
+        lassign [dict get $reach $net] low high
+        dict set reach $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        dict set reach $net [list $y $y]
+    }
 }
-proc gate_down {x y net} {
+proc gate_out {x y net} {
     via [expr {$x + 0.79}] [expr {$y + 0.51}] 1 2 across
-    hwire m2 [expr {$x - 0.74}] [expr {$x + 0.95}] [expr {$y + 0.51}]
-    via [expr {$x - 0.6}] [expr {$y + 0.51}] 2 3
-    to_track [expr {$x - 0.6}] [expr {$y + 0.51}] $net
+    to_track [expr {$x + 0.79}] [expr {$y + 0.51}] $net
 }
-proc drain_down {x y middle net} {
-    via [expr {$x + 1.01}] [expr {$y + $middle}] 1 3
+proc drain_out {x y middle net} {
+    via [expr {$x + 1.01}] [expr {$y + $middle}] 1 2
     to_track [expr {$x + 1.01}] [expr {$y + $middle}] $net
 }
-proc pass_down {x y middle left right} {
-    via [expr {$x + 0.57}] [expr {$y + $middle}] 1 3
-    to_track [expr {$x + 0.57}] [expr {$y + $middle}] $left
-    via [expr {$x + 1.01}] [expr {$y + $middle}] 1 2
-    hwire m2 [expr {$x + 0.88}] [expr {$x + 2.34}] [expr {$y + $middle}]
-    via [expr {$x + 2.2}] [expr {$y + $middle}] 2 3
-    to_track [expr {$x + 2.2}] [expr {$y + $middle}] $right
+proc pass_out {x y left right} {
+    via [expr {$x + 0.57}] [expr {$y + 1.05}] 1 2
+    to_track [expr {$x + 0.57}] [expr {$y + 1.05}] $left
+    via [expr {$x + 1.01}] [expr {$y + 1.6}] 1 2
+    to_track [expr {$x + 1.01}] [expr {$y + 1.6}] $right
 }
 proc source_rail {x y} {
     near li $x $y 0.085 0.8 0.485 1.2
@@ -260,70 +262,78 @@ proc spare_pad {x y low high} {
     near m1 $x $y 0.645 $low 0.935 [expr {$high + 0.06}]
 }
 
-place xcalinvp pfet_01v8 -25.5 $logic_y w 0.84 l 0.15 nf 1 viagb 100 viagt 100
-spare_pad -25.5 $logic_y 1.875 2.105
-source_rail -25.5 $logic_y
-gate_down -25.5 $logic_y cal
-drain_down -25.5 $logic_y 1.25 calinv
-place xcalbufp pfet_01v8 -23.0 $logic_y w 0.84 l 0.15 nf 1 viagb 100 viagt 100
-spare_pad -23.0 $logic_y 1.875 2.105
-source_rail -23.0 $logic_y
-gate_down -23.0 $logic_y calinv
-drain_down -23.0 $logic_y 1.25 calbuf
-place xrefp pfet_01v8 -19.5 $logic_y w 1 l 0.15 nf 1 viagb 100 viagt 100
-spare_pad -19.5 $logic_y 2.035 2.265
-gate_down -19.5 $logic_y calinv
-pass_down -19.5 $logic_y 1.33 vref vsel
-place xthrp pfet_01v8 -16.0 $logic_y w 1 l 0.15 nf 1 viagb 100 viagt 100
-spare_pad -16.0 $logic_y 2.035 2.265
-gate_down -16.0 $logic_y calbuf
-pass_down -16.0 $logic_y 1.33 vthr vsel
-rect nwell -25.765 [expr {$logic_y - 0.265}] -14.155 [expr {$logic_y + 2.925}]
-rect m1 -25.475 [expr {$logic_y - 0.115}] -14.445 [expr {$logic_y + 0.115}]
+place xthrn nfet_01v8 $logic_x 23.6 w 1 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad $logic_x 23.6 1.945 2.175
+gate_out $logic_x 23.6 calinv
+pass_out $logic_x 23.6 vthr vsel
+place xrefn nfet_01v8 $logic_x 26.65 w 1 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad $logic_x 26.65 1.945 2.175
+gate_out $logic_x 26.65 calbuf
+pass_out $logic_x 26.65 vref vsel
+place xcalbufn nfet_01v8 $logic_x 29.7 w 0.42 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad $logic_x 29.7 1.365 1.595
+source_rail $logic_x 29.7
+gate_out $logic_x 29.7 calinv
+drain_out $logic_x 29.7 0.995 calbuf
+place xcalinvn nfet_01v8 $logic_x 32.2 w 0.42 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad $logic_x 32.2 1.365 1.595
+source_rail $logic_x 32.2
+gate_out $logic_x 32.2 cal
+drain_out $logic_x 32.2 0.995 calinv
+rect m1 [expr {$logic_x + 0.025}] 21.17 [expr {$logic_x + 0.255}] 34.305
 
-place xcalinvn nfet_01v8 -12.5 $logic_y w 0.42 l 0.15 nf 1 viagb 100 viagt 100
-spare_pad -12.5 $logic_y 1.365 1.595
-source_rail -12.5 $logic_y
-gate_down -12.5 $logic_y cal
-drain_down -12.5 $logic_y 0.995 calinv
-place xcalbufn nfet_01v8 -10.0 $logic_y w 0.42 l 0.15 nf 1 viagb 100 viagt 100
-spare_pad -10.0 $logic_y 1.365 1.595
-source_rail -10.0 $logic_y
-gate_down -10.0 $logic_y calinv
-drain_down -10.0 $logic_y 0.995 calbuf
-place xrefn nfet_01v8 -6.5 $logic_y w 1 l 0.15 nf 1 viagb 100 viagt 100
-spare_pad -6.5 $logic_y 1.945 2.175
-gate_down -6.5 $logic_y calbuf
-pass_down -6.5 $logic_y 1.285 vref vsel
-place xthrn nfet_01v8 -3.0 $logic_y w 1 l 0.15 nf 1 viagb 100 viagt 100
-spare_pad -3.0 $logic_y 1.945 2.175
-gate_down -3.0 $logic_y calinv
-pass_down -3.0 $logic_y 1.285 vthr vsel
-rect m1 -12.475 [expr {$logic_y - 0.115}] -1.445 [expr {$logic_y + 0.115}]
+place xthrp pfet_01v8 $logic_x 35.6 w 1 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad $logic_x 35.6 2.035 2.265
+gate_out $logic_x 35.6 calbuf
+pass_out $logic_x 35.6 vthr vsel
+place xrefp pfet_01v8 $logic_x 38.75 w 1 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad $logic_x 38.75 2.035 2.265
+gate_out $logic_x 38.75 calinv
+pass_out $logic_x 38.75 vref vsel
+place xcalbufp pfet_01v8 $logic_x 41.9 w 0.84 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad $logic_x 41.9 1.875 2.105
+source_rail $logic_x 41.9
+gate_out $logic_x 41.9 calinv
+drain_out $logic_x 41.9 1.25 calbuf
+place xcalinvp pfet_01v8 $logic_x 44.9 w 0.84 l 0.15 nf 1 viagb 100 viagt 100
+spare_pad $logic_x 44.9 1.875 2.105
+source_rail $logic_x 44.9
+gate_out $logic_x 44.9 cal
+drain_out $logic_x 44.9 1.25 calinv
+rect nwell [expr {$logic_x - 0.265}] 35.335 [expr {$logic_x + 1.845}] 47.665
+rect m1 [expr {$logic_x + 0.025}] 35.485 [expr {$logic_x + 0.255}] 47.515
 
-# channel tracks, vsel runs on into the pair
-hwire m2 -26.5 -13.1 [dict get $track cal]
-hwire m2 -24.49 -3.6 [dict get $track calinv]
-hwire m2 -21.99 -7.1 [dict get $track calbuf]
-hwire m2 -26.5 -5.93 [dict get $track vref]
-hwire m2 -26.5 -2.43 [dict get $track vthr]
-hwire m2 -17.3 21.175 [dict get $track vsel]
+# channel tracks, the port tracks run on to the top and vsel leaves at the pair's gate line
+set pair_gate [expr {$pair_y + 0.51}]
+via [dict get $track vsel] $pair_gate 2 3
+hwire m2 [expr {$pair_x + $pair_pitch + 0.855}] [expr {[dict get $track vsel] + 0.14}] $pair_gate
+dict set reach vsel [list $pair_gate [lindex [dict get $reach vsel] 1]]
+foreach net {cal vref vthr} {
+    dict set reach $net [list [lindex [dict get $reach $net] 0] 48.6]
+}
+dict for {net span} $reach {
+    vwire m3 [dict get $track $net] {*}$span
+}
 
-# supplies on metal4
+# supplies, vdd on metal4 and vss on metal2 and metal3
 stack 7.85 $cascode_y
 stack 7.85 $output_y
 vwire m4 7.85 $cascode_y $output_y 0.6
-stack -15.2 [expr {$logic_y + 2.66}]
-hwire m4 -15.2 7.85 [expr {$logic_y + 2.66}] 0.6
-stack -12.2 $logic_y
-vwire m4 -12.2 13.69 $logic_y 0.6
-hwire m4 -12.2 0.3 13.69 0.6
-stack 0.3 13.69
+stack [expr {$logic_x + 0.14}] 47.3
+stack 23.2 $output_y
+hwire m4 23.2 [expr {$logic_x + 0.14}] 47.3 0.6
+vwire m4 23.2 $output_y 47.3 0.6
+via 22.0 0 1 3
+vwire m3 22.0 0 21.3
+via 22.0 21.3 2 3
+hwire m2 21.86 [expr {$logic_x + 0.27}] 21.3
+via [expr {$logic_x + 0.14}] 21.3 1 2
 
 # ports
-pin vref m2 1 -26.5 [expr {[dict get $track vref] - 0.13}] -26.0 [expr {[dict get $track vref] + 0.13}]
-pin vthr m2 2 -26.5 [expr {[dict get $track vthr] - 0.13}] -26.0 [expr {[dict get $track vthr] + 0.13}]
-pin cal m2 3 -26.5 [expr {[dict get $track cal] - 0.13}] -26.0 [expr {[dict get $track cal] + 0.13}]
+foreach {net index} {vref 1 vthr 2 cal 3} {
+    set column [dict get $track $net]
+    pin $net m3 $index [expr {$column - 0.15}] 48.0 [expr {$column + 0.15}] 48.6
+}
 pin sum m3 4 30.04 46.0 30.34 47.0
 pin vth m3 5 25.35 30.0 25.65 31.0
 pin ib_rep m2 6 4.0 [expr {$output_y + 0.38}] 5.0 [expr {$output_y + 0.64}]
