@@ -13,20 +13,20 @@ rthr thrsource vthr 10k
 cthr vthr 0 10p
 
 * ib_rep, the 250 nA that the bias block sinks from this port, with the
-* 2 GOhm and 20 fF found at that port of the bias schematic at tt
+* 2 GOhm and 20 fF that an ac run of the bias schematic shows there at tt
 iib_rep ib_rep 0 250n
 rib_rep ib_rep 0 2g
 cib_rep ib_rep 0 20f
 
-* trim dac at code 16: the pedestal and bit 4 cancel to within a few nA
-* (4 nA sunk at tt in the dac schematic), and its port shows 127 MOhm and 56 fF
+* trim dac at code 16, where the pedestal and bit 4 cancel to a few nA
+* (4 nA sunk, 127 MOhm and 56 fF in an op and ac run of the dac schematic at tt)
 idac sum 0 4n
 rdac sum 0 127meg
 cdac sum 0 56f
 cw_sum sum 0 4f ; wire estimate, dac to replica
 
 * vth drives the inn gate of the discriminator, a 112/0.25 pfet in weak
-* inversion that measured 80 fF at tt in the disc schematic
+* inversion that shows 80 fF in an ac run of the disc schematic at tt
 cinn vth 0 80f
 cw_vth vth 0 6f ; wire estimate, replica to disc
 

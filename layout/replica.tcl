@@ -23,8 +23,9 @@ proc stack {x y} {
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
-# input pair, 20/0.6 pieces in own well with the body on src
-# The order D A B B A A B B A D puts both centroids in the middle, so a linear
+# input pair in its own well, body on src
+# Each 80/0.6 device is four 20/0.6 pieces in parallel, which LVS merges. The
+# order D A B B A A B B A D puts both centroids in the middle, so a linear
 # gradient of threshold or oxide along x cancels, and the end dummies give
 # every piece the same neighbours.
 set pair_x 0.0
@@ -68,9 +69,9 @@ rect m1 [expr {$pair_x + 0.025}] [expr {$pair_y + 21.545}] $pair_right [expr {$p
 hwire m2 3.83 21.59 [expr {$pair_y + 4}] 0.3
 hwire m2 6.33 19.09 [expr {$pair_y + 6}] 0.3
 
-# cascodes, one well at vdd
-# Both sit in the middle of the row with a dummy at each end, so they see
-# the same edges and their drains are equally loaded.
+# cascodes side by side between two dummies, one well at vdd
+# They share the middle of the row, so a gradient along x acts over one pitch
+# only and both see the same edges.
 set cascode_x 7.7
 set cascode_y 14.6
 set cascode_pitch 2.4
@@ -106,8 +107,8 @@ vwire m2 11.065 13.69 [expr {$cascode_y + 0.51}] 0.26
 via 11.065 13.69 1 2
 
 # mirror load, stacked with a dummy above and below
-# The two devices share one edge, so a gradient along y acts only over one
-# 3 um pitch, and the dummies give both the same surroundings.
+# The two devices are neighbours, so a gradient along y acts over one 3.5 um
+# pitch only, and the dummies give both the same surroundings.
 set load_y 0.0
 set load_pitch 3.54
 set index 0
@@ -193,8 +194,9 @@ hwire m2 [expr {$output_x + $output_pitch + 1.055}] [expr {$output_x + 6 * $outp
 hwire m2 [expr {$output_x + $output_pitch + 1.73}] 25.63 [expr {$output_y + 3.5}]
 via 25.5 [expr {$output_y + 3.5}] 2 3
 
-# trim resistor between two dummy strips, and the null resistor in two halves
-# Each dummy has both heads on its guard ring, so it is a shorted device.
+# trim resistor between two dummy strips, null resistor in two 33 um halves
+# The dummies let both edges of the trim strip etch as an inner strip's would.
+# Each has both heads on its guard ring, so LVS drops it as a shorted device.
 set resistor_y 22.5
 set trim_length 31.15
 set null_length 33.0
@@ -303,7 +305,7 @@ drain_out $logic_x 44.9 1.25 calinv
 rect nwell [expr {$logic_x - 0.265}] 35.335 [expr {$logic_x + 1.845}] 47.665
 rect m1 [expr {$logic_x + 0.025}] 35.485 [expr {$logic_x + 0.255}] 47.515
 
-# channel tracks, the port tracks run on to the top and vsel leaves at the pair's gate line
+# channel tracks, ports at the top, vsel out to the pair gates
 set pair_gate [expr {$pair_y + 0.51}]
 via [dict get $track vsel] $pair_gate 2 3
 hwire m2 [expr {$pair_x + $pair_pitch + 0.855}] [expr {[dict get $track vsel] + 0.14}] $pair_gate
