@@ -89,6 +89,16 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/draw.tcl | magic-present $(LAYOUT_BUI
 		|| { cat $*.log >&2; exit 1; }
 	@test -s $@ || { echo "error: Magic wrote no $@, see $(LAYOUT_BUILD)/$*.log" >&2; exit 1; }
 
+# pictures of the layouts for the documents
+PYTHON_EXE ?= python3
+
+.PHONY: layout-plots
+
+layout-plots: $(LAYOUTS:%=doc/plots/%_layout.png)
+
+doc/plots/%_layout.png: $(LAYOUT_BUILD)/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 # channel at typical, and the whole check
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
