@@ -42,8 +42,4 @@ xgain second o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 xoutp hit second vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light load on second
 xoutn hit second vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as xoutp
 
-* wire estimates
-cw_src src vss 3f ; wire estimate, pair sources
-cw_pa pa vss 2f ; wire estimate
-cw_pb pb vss 2f ; wire estimate
 .ends disc

@@ -1,0 +1,388 @@
+source [file join [file dirname [info script]] draw.tcl]
+load disc -silent
+box 0um 0um 0um 0um
+
+# single-finger fet as the kit draws it at x y: source strip at the left,
+# drain strip at the right, gate contact at the bottom, guard ring strips of
+# metal1 along the bottom and the top
+# A ring that abuts a taller or shorter one takes "glc 0", because the
+# contacts of the shared strip would not line up.
+proc fet {name device x y w l args} {
+    place $name $device $x $y w $w l $l nf 1 topc 0 viagb 100 viagt 100 {*}$args
+}
+proc source_x {x} {expr {$x + 0.57}}
+proc drain_x {x l} {expr {$x + 0.86 + $l}}
+proc gate_x {x l} {expr {$x + 0.715 + $l / 2.0}}
+proc gate_y {y} {expr {$y + 0.515}}
+proc diff_top {device y w} {
+    expr {$y + $w + ($device eq "nfet_01v8" ? 0.785 : 0.835)}
+}
+proc ring_top {device y w} {
+    expr {$y + $w + ($device eq "nfet_01v8" ? 1.345 : 1.395)}
+}
+
+# source strip up to the top guard strip
+proc source_up {device x y w} {
+    rect m1 [expr {$x + 0.455}] [expr {[diff_top $device $y $w] - 0.1}] \
+        [expr {$x + 0.685}] [expr {[ring_top $device $y $w] - 0.1}]
+}
+
+# guard strips of a row of abutted rings, joined across the 0.05 um gaps
+proc ring_strips {x1 x2 y_bottom y_top} {
+    rect m1 [expr {$x1 + 0.025}] [expr {$y_bottom - 0.115}] [expr {$x2 - 0.11}] [expr {$y_bottom + 0.115}]
+    rect m1 [expr {$x1 + 0.025}] [expr {$y_top - 0.2}] [expr {$x2 - 0.11}] [expr {$y_top + 0.03}]
+}
+
+# wires with square ends, so that corners keep the full width
+proc wire_v {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+proc wire_h {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+# via from metal1 to metal4 with a metal3 pad of the minimum area
+proc via14 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via $x $y 1 4
+}
+
+# strips of a res_high_po_0p35 array: centre of strip k, and the pad heights
+proc strip_x {x0 k} {expr {$x0 + 0.74 + 0.83 * $k}}
+proc pad_bottom {y0 l side} {
+    expr {$side eq "top" ? $y0 + $l + 2.59 : $y0 + 0.595}
+}
+
+# two resistors of count segments on alternate strips of one array, strip
+# 2j-1 for segment j of the first and strip 2j for the second. The first
+# joint of each is at side, and the jumpers of the two run at different heights
+proc interleave {x0 y0 l count side} {
+    set other [expr {$side eq "top" ? "bottom" : "top"}]
+    for {set j 1} {$j < $count} {incr j} {
+        set at [expr {$j % 2 ? $side : $other}]
+        set base [pad_bottom $y0 $l $at]
+        foreach k1 [list [expr {2 * $j - 1}] [expr {2 * $j}]] height {0.5 1.5} {
+            set k2 [expr {$k1 + 2}]
+            set y [expr {$base + $height}]
+            via [strip_x $x0 $k1] $y 1 2
+            via [strip_x $x0 $k2] $y 1 2
+            wire_h m2 $y [strip_x $x0 $k1] [strip_x $x0 $k2]
+        }
+    }
+}
+
+# strip end to the ring strip beside it
+proc strip_to_ring {x0 y0 l k side} {
+    set x [strip_x $x0 $k]
+    if {$side eq "top"} {
+        rect m1 [expr {$x - 0.125}] [expr {$y0 + $l + 4.6}] [expr {$x + 0.125}] [expr {$y0 + $l + 5.29}]
+    } else {
+        rect m1 [expr {$x - 0.125}] [expr {$y0 - 0.1}] [expr {$x + 0.125}] [expr {$y0 + 0.7}]
+    }
+}
+
+# input pair, each side four 28/0.25 pieces of the schematic's 112/0.25
+# The pieces run D A B B A A B B A D with every piece the same way round, so
+# a linear gradient along the row cancels. Pieces abut on shared ring strips.
+set pair_pitch 1.68
+set pair_order {dummy a b b a a b b a dummy}
+set pair_w 28
+set pair_l 0.25
+set pair_top [ring_top pfet_01v8 0 $pair_w]
+set da_y 27.2
+set db_y 28.0
+set index 0
+foreach side $pair_order {
+    set x [expr {$index * $pair_pitch}]
+    fet xpair$index pfet_01v8 $x 0 $pair_w $pair_l
+    source_up pfet_01v8 $x 0 $pair_w
+    set gx [gate_x $x $pair_l]
+    set dx [drain_x $x $pair_l]
+    switch $side {
+        dummy {
+            # gate, drain and source on src, dropped by LVS
+            rect m1 [expr {$dx - 0.115}] [expr {[diff_top pfet_01v8 0 $pair_w] - 0.1}] \
+                [expr {$dx + 0.115}] [expr {$pair_top - 0.1}]
+            rect m1 [expr {$gx - 0.145}] 0.0 [expr {$gx + 0.145}] 0.45
+        }
+        a {
+            via $gx [gate_y 0] 1 2
+            wire_v m2 $gx [gate_y 0] -1.0 0.26
+            via $dx $da_y 1 2
+            lappend a_drains $dx
+        }
+        b {
+            via $gx [gate_y 0] 1 3
+            wire_v m3 $gx [gate_y 0] -2.0
+            via $dx $db_y 1 2
+            lappend b_drains $dx
+        }
+    }
+    incr index
+}
+set pair_end [expr {($index - 1) * $pair_pitch + 1.765}]
+
+# cascodes in the pair well, level with the top of the pair
+set casa_x [expr {$index * $pair_pitch}]
+set casb_x [expr {$casa_x + 1.93}]
+set cascode_y [expr {$pair_top - [ring_top pfet_01v8 0 2]}]
+fet xcasa pfet_01v8 $casa_x $cascode_y 2 0.5 glc 0
+fet xcasb pfet_01v8 $casb_x $cascode_y 2 0.5
+set cascode_end [expr {$casb_x + 2.015}]
+rect m1 0.025 -0.115 [expr {$pair_end - 0.11}] 0.115
+rect m1 0.025 [expr {$pair_top - 0.2}] [expr {$cascode_end - 0.11}] [expr {$pair_top + 0.03}]
+rect m1 [expr {$casa_x + 0.025}] [expr {$cascode_y - 0.115}] [expr {$cascode_end - 0.11}] [expr {$cascode_y + 0.115}]
+
+# pair drains to the cascode sources
+via [source_x $casa_x] $da_y 1 2
+via [source_x $casb_x] $db_y 1 2
+wire_h m2 $da_y [lindex $a_drains 0] [source_x $casa_x]
+wire_h m2 $db_y [lindex $b_drains 0] [source_x $casb_x]
+
+# pair gate lines
+set inp_end [expr {[gate_x [expr {8 * $pair_pitch}] $pair_l] + 0.13}]
+set inn_end [expr {[gate_x [expr {7 * $pair_pitch}] $pair_l] + 0.15}]
+wire_h m2 -1.0 -1.0 $inp_end
+wire_h m3 -2.0 -1.0 $inn_end
+
+# cascode gates down to the vss line under the block
+set vss_y -1.0
+set cascode_gate_y [gate_y $cascode_y]
+set vss_drop 19.0
+foreach x [list $casa_x $casb_x] {
+    set gx [gate_x $x 0.5]
+    via $gx $cascode_gate_y 1 2
+    wire_v m2 $gx $cascode_gate_y [expr {$cascode_y - 0.7}] 0.26
+}
+wire_h m2 [expr {$cascode_y - 0.7}] [gate_x $casa_x 0.5] [gate_x $casb_x 0.5] 0.26
+wire_v m2 $vss_drop [expr {$cascode_y - 0.7}] $vss_y
+
+# poly loads, twenty 20.5 um segments each, on alternate strips of one
+# array with a dummy strip at each end
+set load_x 30.0
+set load_y 2.5
+set load_l 20.5
+place xloads res_high_po_0p35 $load_x $load_y l $load_l nx 42 viagb 100 viagt 100
+interleave $load_x $load_y $load_l 20 bottom
+foreach k {0 39 40 41} {
+    strip_to_ring $load_x $load_y $load_l $k top
+}
+foreach k {0 41} {
+    strip_to_ring $load_x $load_y $load_l $k bottom
+}
+set load_ring_top [expr {$load_y + $load_l + 5.375}]
+
+# vss line to the load ring
+set load_ring_x [expr {$load_x + 0.3}]
+via $load_ring_x [expr {$load_y - 0.085}] 1 2
+wire_v m2 $load_ring_x [expr {$load_y - 0.085}] $vss_y 0.26
+wire_h m2 $vss_y $vss_drop $load_ring_x
+
+# clamp, forty 15 um segments, both ends at the bottom left
+set clamp_x 30.0
+set clamp_y 41.5
+set clamp_l 15.0
+place xclamps res_high_po_0p35 $clamp_x $clamp_y l $clamp_l nx 42 viagb 100 viagt 100
+interleave $clamp_x $clamp_y $clamp_l 20 top
+set x1 [expr {[strip_x $clamp_x 39] - 0.125}]
+set x2 [expr {[strip_x $clamp_x 40] + 0.125}]
+rect m1 $x1 [expr {$clamp_y + 1.1}] $x2 [expr {$clamp_y + 1.4}]
+foreach k {0 41} {
+    strip_to_ring $clamp_x $clamp_y $clamp_l $k top
+    strip_to_ring $clamp_x $clamp_y $clamp_l $k bottom
+}
+
+# load and clamp rings joined at the right
+set ring_link [expr {$load_x + 34.0}]
+via $ring_link [expr {$load_ring_top - 0.085}] 1 2
+via $ring_link [expr {$clamp_y - 0.085}] 1 2
+wire_v m2 $ring_link [expr {$load_ring_top - 0.085}] [expr {$clamp_y - 0.085}] 0.26
+
+# mirror row, bias diode in the middle
+set row_y 33.0
+set mirror_pitch 2.43
+set mirror_order {xtail1 xtail2 xtail6 xtail3 xbias xtail4 xtail7 xtail5 xsource}
+set ib_y 32.0
+set src_y 35.0
+set src2_y 35.8
+set index 0
+foreach name $mirror_order {
+    set x [expr {$index * $mirror_pitch}]
+    fet $name pfet_01v8 $x $row_y 4 1
+    source_up pfet_01v8 $x $row_y 4
+    set gx [gate_x $x 1]
+    set dx [drain_x $x 1]
+    via $gx [gate_y $row_y] 1 2
+    wire_v m2 $gx [gate_y $row_y] $ib_y 0.26
+    switch -glob $name {
+        xbias {
+            via $dx 34.2 1 2
+            wire_v m2 $dx 34.2 $ib_y 0.26
+        }
+        xtail6 - xtail7 {
+            via $dx $src2_y 1 2
+            lappend src2_drains $dx
+        }
+        xtail* {
+            via $dx $src_y 1 2
+            lappend src_drains $dx
+        }
+        xsource {
+            set second_x $dx
+        }
+    }
+    incr index
+}
+wire_h m2 $ib_y -1.0 [expr {[gate_x [expr {8 * $mirror_pitch}] 1] + 0.13}]
+wire_h m2 $src_y [lindex $src_drains 0] [lindex $src_drains end]
+
+# inverter pmos at the end of the row
+set outp_x [expr {8 * $mirror_pitch + 2.43}]
+fet xoutp pfet_01v8 $outp_x $row_y 1 0.15 glc 0
+source_up pfet_01v8 $outp_x $row_y 1
+rect m1 0.025 [expr {$row_y - 0.115}] [expr {$outp_x + 1.555}] [expr {$row_y + 0.115}]
+set mirror_top [ring_top pfet_01v8 $row_y 4]
+rect m1 0.025 [expr {$mirror_top - 0.2}] [expr {8 * $mirror_pitch + 2.405}] [expr {$mirror_top + 0.03}]
+
+# src from the tails down to the pair ring
+set src_drop [lindex $src_drains 2]
+via $src_drop $src_y 2 3
+wire_v m3 $src_drop $src_y [expr {$pair_top - 0.085}]
+via $src_drop [expr {$pair_top - 0.085}] 1 3
+
+# inverter nmos and gain stage beside the inverter pmos
+set outn_x 24.6
+set gain_x [expr {$outn_x + 1.58}]
+fet xoutn nfet_01v8 $outn_x $row_y 0.5 0.15
+fet xgain nfet_01v8 $gain_x $row_y 1 2 glc 0
+source_up nfet_01v8 $outn_x $row_y 0.5
+source_up nfet_01v8 $gain_x $row_y 1
+ring_strips $gain_x [expr {$gain_x + 3.515}] $row_y [ring_top nfet_01v8 $row_y 1]
+rect m1 [expr {$outn_x + 0.025}] [expr {$row_y - 0.115}] [expr {$gain_x + 0.2}] [expr {$row_y + 0.115}]
+
+# second stage pair in its own well
+set pos_x 30.6
+set neg_x [expr {$pos_x + $mirror_pitch}]
+fet xpos pfet_01v8 $pos_x $row_y 4 1
+fet xneg pfet_01v8 $neg_x $row_y 4 1
+source_up pfet_01v8 $pos_x $row_y 4
+source_up pfet_01v8 $neg_x $row_y 4
+ring_strips $pos_x [expr {$neg_x + 2.515}] $row_y $mirror_top
+
+# nmos loads
+set loadp_x 36.5
+set loadn_x [expr {$loadp_x + 3.43}]
+fet xloadp nfet_01v8 $loadp_x $row_y 1 2
+fet xloadn nfet_01v8 $loadn_x $row_y 1 2
+source_up nfet_01v8 $loadp_x $row_y 1
+source_up nfet_01v8 $loadn_x $row_y 1
+set nmos_top [ring_top nfet_01v8 $row_y 1]
+ring_strips $loadp_x [expr {$loadn_x + 3.515}] $row_y $nmos_top
+
+# second, from the source unit to both inverter gates and the gain stage drain
+set second_y 32.4
+set outp_gate [gate_x $outp_x 0.15]
+set outn_gate [gate_x $outn_x 0.15]
+set gain_drain [drain_x $gain_x 2]
+via $second_x 34.0 1 2
+wire_h m2 34.0 $second_x [expr {$outp_gate + 0.13}]
+via $outp_gate [gate_y $row_y] 1 2
+rect m2 [expr {$outp_gate - 0.13}] [gate_y $row_y] [expr {$outp_gate + 0.13}] 34.0
+wire_v m2 $outp_gate [gate_y $row_y] $second_y 0.26
+wire_h m2 $second_y $outp_gate $gain_drain
+# the short inverter gate leaves no room for an upright pad
+set outn_gate_y [expr {$row_y + 0.49}]
+via $outn_gate $outn_gate_y 1 2 across
+wire_v m2 $outn_gate $second_y $outn_gate_y 0.26
+via $gain_drain 34.3 1 2
+wire_v m2 $gain_drain $second_y 34.3 0.26
+
+# hit, both inverter drains
+set outp_drain [drain_x $outp_x 0.15]
+set outn_drain [drain_x $outn_x 0.15]
+set hit_y 34.6
+via $outp_drain $hit_y 1 2
+via $outn_drain 34.04 1 2
+wire_h m2 $hit_y $outp_drain $outn_drain
+wire_v m2 $outn_drain 34.04 $hit_y 0.26
+
+# src2 from the tails to the source strip of xpos
+set src2_end [source_x $pos_x]
+wire_h m2 $src2_y [lindex $src2_drains 0] $src2_end
+via $src2_end $src2_y 1 2
+
+# pa on metal3 and pb on metal4, from the cascodes to the loads and the second stage
+set pa_y 30.4
+set pb_y 31.5
+set casa_drain [drain_x $casa_x 0.5]
+set casb_drain [drain_x $casb_x 0.5]
+set pos_gate [gate_x $pos_x 1]
+set neg_gate [gate_x $neg_x 1]
+set load_pad [pad_bottom $load_y $load_l top]
+set pa_load [strip_x $load_x 1]
+set pb_load [strip_x $load_x 2]
+via $casa_drain $da_y 1 3
+wire_v m3 $casa_drain $da_y $pa_y
+wire_h m3 $pa_y $casa_drain $pos_gate
+via $pos_gate [gate_y $row_y] 1 3
+wire_v m3 $pos_gate $pa_y [gate_y $row_y]
+via $pa_load [expr {$load_pad + 1.0}] 1 3
+wire_v m3 $pa_load [expr {$load_pad + 1.0}] $pa_y
+via14 $casb_drain $db_y
+wire_v m4 $casb_drain $db_y $pb_y
+wire_h m4 $pb_y $casb_drain $neg_gate
+via14 $neg_gate [gate_y $row_y]
+wire_v m4 $neg_gate $pb_y [gate_y $row_y]
+via14 $pb_load [expr {$load_pad + 1.6}]
+wire_v m4 $pb_load [expr {$load_pad + 1.6}] $pb_y
+
+# o2 on metal3 over the row, to the first clamp strip
+set o2_y 39.5
+set o2_clamp [strip_x $clamp_x 1]
+set gain_gate [gate_x $gain_x 2]
+via $gain_gate [gate_y $row_y] 1 3
+wire_v m3 $gain_gate [gate_y $row_y] $o2_y
+via [drain_x $pos_x 1] 37.0 1 3
+wire_v m3 [drain_x $pos_x 1] 37.0 $o2_y
+via [drain_x $loadp_x 2] 34.3 1 3
+wire_v m3 [drain_x $loadp_x 2] 34.3 $o2_y
+wire_h m3 $o2_y $gain_gate [drain_x $loadp_x 2]
+via $o2_clamp [expr {$clamp_y + 1.2}] 1 3
+wire_v m3 $o2_clamp $o2_y [expr {$clamp_y + 1.2}]
+
+# mirror node on metal2 under the row, to the second clamp strip
+set mirror_y 32.4
+set neg_drain [drain_x $neg_x 1]
+set mirror_clamp [strip_x $clamp_x 2]
+set mirror_turn 40.5
+via $neg_drain 34.2 1 2
+wire_v m2 $neg_drain $mirror_y $mirror_turn 0.26
+foreach x [list [gate_x $loadp_x 2] [gate_x $loadn_x 2]] {
+    via $x [gate_y $row_y] 1 2
+    wire_v m2 $x $mirror_y [gate_y $row_y] 0.26
+}
+via [drain_x $loadn_x 2] 34.3 1 2
+wire_v m2 [drain_x $loadn_x 2] $mirror_y 34.3 0.26
+wire_h m2 $mirror_y $neg_drain [drain_x $loadn_x 2]
+wire_h m2 $mirror_turn $mirror_clamp $neg_drain
+via $mirror_clamp [expr {$clamp_y + 1.8}] 1 2
+wire_v m2 $mirror_clamp $mirror_turn [expr {$clamp_y + 1.8}] 0.26
+
+# nmos rings to the load and clamp rings
+rect m1 [expr {$gain_x + 3.3}] [expr {$row_y - 0.115}] [expr {$load_x + 0.35}] [expr {$row_y + 0.115}]
+rect m1 [expr {$load_x + 0.05}] [expr {$load_ring_top - 0.2}] [expr {$load_x + 0.35}] [expr {$row_y + 0.115}]
+set loads_tie [expr {$loadn_x + 2.1}]
+rect m1 [expr {$loads_tie - 0.15}] [expr {$nmos_top - 0.2}] [expr {$loads_tie + 0.15}] [expr {$clamp_y + 0.1}]
+
+# ports
+pin inp m2 1 -1.0 -1.15 0.0 -0.85
+pin inn m3 2 -1.0 -2.15 0.0 -1.85
+pin hit m2 3 [expr {$outp_drain + 0.3}] [expr {$hit_y - 0.15}] [expr {$outn_drain - 0.3}] [expr {$hit_y + 0.15}]
+pin ib_disc m2 4 -1.0 [expr {$ib_y - 0.15}] 0.0 [expr {$ib_y + 0.15}]
+pin vdd m1 5 1.0 [expr {$mirror_top - 0.2}] 3.0 [expr {$mirror_top + 0.03}]
+pin vss m2 6 25.0 [expr {$vss_y - 0.15}] 26.0 [expr {$vss_y + 0.15}]
+
+gds write disc.gds
+quit -noprompt
