@@ -147,79 +147,84 @@ set inn_end [expr {[gate_x [expr {7 * $pair_pitch}] $pair_l] + 0.15}]
 wire_h m2 -1.0 -1.0 $inp_end
 wire_h m3 -2.0 -1.0 $inn_end
 
-# cascode gates down to the vss line under the block
-set vss_y -1.0
+# cascode gates on a vss line to the load ring
+set vss_y [expr {$cascode_y - 0.7}]
 set cascode_gate_y [gate_y $cascode_y]
-set vss_drop 19.0
 foreach x [list $casa_x $casb_x] {
     set gx [gate_x $x 0.5]
     via $gx $cascode_gate_y 1 2
-    wire_v m2 $gx $cascode_gate_y [expr {$cascode_y - 0.7}] 0.26
+    wire_v m2 $gx $cascode_gate_y $vss_y 0.26
 }
-wire_h m2 [expr {$cascode_y - 0.7}] [gate_x $casa_x 0.5] [gate_x $casb_x 0.5] 0.26
-wire_v m2 $vss_drop [expr {$cascode_y - 0.7}] $vss_y
 
-# poly loads, twenty 20.5 um segments each, on alternate strips of one
-# array with a dummy strip at each end
+# poly loads on alternate strips of one array with a dummy strip at each end,
+# both hanging from the top left below the pair
+set load_segments 5
+set load_l [expr {410.0 / $load_segments}]
+set load_strips [expr {2 * $load_segments + 2}]
 set load_x 30.0
-set load_y 2.5
-set load_l 20.5
-place xloads res_high_po_0p35 $load_x $load_y l $load_l nx 42 viagb 100 viagt 100
-interleave $load_x $load_y $load_l 20 bottom
-foreach k {0 39 40 41} {
-    strip_to_ring $load_x $load_y $load_l $k top
+set load_y [expr {23.0 - $load_l}]
+place xloads res_high_po_0p35 $load_x $load_y l $load_l nx $load_strips viagb 100 viagt 100
+interleave $load_x $load_y $load_l $load_segments bottom
+set load_ends [expr {$load_segments % 2 ? "bottom" : "top"}]
+foreach k [list [expr {$load_strips - 3}] [expr {$load_strips - 2}]] {
+    strip_to_ring $load_x $load_y $load_l $k $load_ends
 }
-foreach k {0 41} {
+foreach k [list 0 [expr {$load_strips - 1}]] {
+    strip_to_ring $load_x $load_y $load_l $k top
     strip_to_ring $load_x $load_y $load_l $k bottom
 }
-set load_ring_top [expr {$load_y + $load_l + 5.375}]
+set ring_top [expr {23.0 + 5.375}]
+set load_right [expr {$load_x + 0.735 + 0.83 * $load_strips}]
 
-# vss line to the load ring
+# cascode gates to the load ring
 set load_ring_x [expr {$load_x + 0.3}]
-via $load_ring_x [expr {$load_y - 0.085}] 1 2
-wire_v m2 $load_ring_x [expr {$load_y - 0.085}] $vss_y 0.26
-wire_h m2 $vss_y $vss_drop $load_ring_x
+wire_h m2 $vss_y [gate_x $casa_x 0.5] $load_ring_x
+via $load_ring_x [expr {$ring_top - 0.085}] 1 2
+wire_v m2 $load_ring_x $vss_y [expr {$ring_top - 0.085}] 0.26
 
-# clamp, forty 15 um segments, both ends at the bottom left
-set clamp_x 30.0
-set clamp_y 41.5
-set clamp_l 15.0
-place xclamps res_high_po_0p35 $clamp_x $clamp_y l $clamp_l nx 42 viagb 100 viagt 100
-interleave $clamp_x $clamp_y $clamp_l 20 top
-set x1 [expr {[strip_x $clamp_x 39] - 0.125}]
-set x2 [expr {[strip_x $clamp_x 40] + 0.125}]
-rect m1 $x1 [expr {$clamp_y + 1.1}] $x2 [expr {$clamp_y + 1.4}]
-foreach k {0 41} {
+# clamp, two halves on alternate strips joined at the far end, so that both
+# ends are at the top left
+set clamp_segments 8
+set clamp_l [expr {600.0 / $clamp_segments}]
+set clamp_strips [expr {$clamp_segments + 2}]
+set clamp_x [expr {$load_right + 0.8}]
+set clamp_y [expr {23.0 - $clamp_l}]
+place xclamps res_high_po_0p35 $clamp_x $clamp_y l $clamp_l nx $clamp_strips viagb 100 viagt 100
+interleave $clamp_x $clamp_y $clamp_l [expr {$clamp_segments / 2}] bottom
+set x1 [expr {[strip_x $clamp_x [expr {$clamp_strips - 3}]] - 0.125}]
+set x2 [expr {[strip_x $clamp_x [expr {$clamp_strips - 2}]] + 0.125}]
+set bar [expr {[pad_bottom $clamp_y $clamp_l top] + 0.9}]
+rect m1 $x1 $bar $x2 [expr {$bar + 0.3}]
+foreach k [list 0 [expr {$clamp_strips - 1}]] {
     strip_to_ring $clamp_x $clamp_y $clamp_l $k top
     strip_to_ring $clamp_x $clamp_y $clamp_l $k bottom
 }
-
-# load and clamp rings joined at the right
-set ring_link [expr {$load_x + 34.0}]
-via $ring_link [expr {$load_ring_top - 0.085}] 1 2
-via $ring_link [expr {$clamp_y - 0.085}] 1 2
-wire_v m2 $ring_link [expr {$load_ring_top - 0.085}] [expr {$clamp_y - 0.085}] 0.26
+rect m1 [expr {$load_right - 0.2}] [expr {$ring_top - 0.2}] [expr {$clamp_x + 0.2}] [expr {$ring_top + 0.03}]
 
 # mirror row, bias diode in the middle
+# The row has its gate contacts at the top, which leaves the drain of xsource
+# free to join second on metal1 below. Every fF on second costs several ns,
+# because only the one 250 nA unit pulls it up.
 set row_y 33.0
 set mirror_pitch 2.43
 set mirror_order {xtail1 xtail2 xtail6 xtail3 xbias xtail4 xtail7 xtail5 xsource}
-set ib_y 32.0
+set mirror_gate_y [expr {$row_y + 4.795}]
+set ib_y 38.9
 set src_y 35.0
 set src2_y 35.8
 set index 0
 foreach name $mirror_order {
     set x [expr {$index * $mirror_pitch}]
-    fet $name pfet_01v8 $x $row_y 4 1
-    source_up pfet_01v8 $x $row_y 4
+    place $name pfet_01v8 $x $row_y w 4 l 1 nf 1 botc 0 viagb 100 viagt 100
+    rect m1 [expr {$x + 0.455}] $row_y [expr {$x + 0.685}] [expr {$row_y + 0.6}]
     set gx [gate_x $x 1]
     set dx [drain_x $x 1]
-    via $gx [gate_y $row_y] 1 2
-    wire_v m2 $gx [gate_y $row_y] $ib_y 0.26
+    via $gx $mirror_gate_y 1 2
+    wire_v m2 $gx $mirror_gate_y $ib_y 0.26
     switch -glob $name {
         xbias {
-            via $dx 34.2 1 2
-            wire_v m2 $dx 34.2 $ib_y 0.26
+            via $dx 37.1 1 2
+            wire_v m2 $dx 37.1 $ib_y 0.26
         }
         xtail6 - xtail7 {
             via $dx $src2_y 1 2
@@ -253,12 +258,14 @@ wire_v m3 $src_drop $src_y [expr {$pair_top - 0.085}]
 via $src_drop [expr {$pair_top - 0.085}] 1 3
 
 # inverter nmos and gain stage beside the inverter pmos
+# xgain has its gate contact at the top, so that second can run under it on
+# metal1; its right strip is the source, tied down to the ring.
 set outn_x 24.6
 set gain_x [expr {$outn_x + 1.58}]
 fet xoutn nfet_01v8 $outn_x $row_y 0.5 0.15
-fet xgain nfet_01v8 $gain_x $row_y 1 2 glc 0
+place xgain nfet_01v8 $gain_x $row_y w 1 l 2 nf 1 botc 0 glc 0 viagb 100 viagt 100
 source_up nfet_01v8 $outn_x $row_y 0.5
-source_up nfet_01v8 $gain_x $row_y 1
+rect m1 [expr {$gain_x + 2.745}] $row_y [expr {$gain_x + 2.975}] [expr {$row_y + 0.5}]
 ring_strips $gain_x [expr {$gain_x + 3.515}] $row_y [ring_top nfet_01v8 $row_y 1]
 rect m1 [expr {$outn_x + 0.025}] [expr {$row_y - 0.115}] [expr {$gain_x + 0.2}] [expr {$row_y + 0.115}]
 
@@ -281,23 +288,9 @@ source_up nfet_01v8 $loadn_x $row_y 1
 set nmos_top [ring_top nfet_01v8 $row_y 1]
 ring_strips $loadp_x [expr {$loadn_x + 3.515}] $row_y $nmos_top
 
-# second, from the source unit to both inverter gates and the gain stage drain
-set second_y 32.4
-set outp_gate [gate_x $outp_x 0.15]
-set outn_gate [gate_x $outn_x 0.15]
-set gain_drain [drain_x $gain_x 2]
-via $second_x 34.0 1 2
-wire_h m2 34.0 $second_x [expr {$outp_gate + 0.13}]
-via $outp_gate [gate_y $row_y] 1 2
-rect m2 [expr {$outp_gate - 0.13}] [gate_y $row_y] [expr {$outp_gate + 0.13}] 34.0
-wire_v m2 $outp_gate [gate_y $row_y] $second_y 0.26
-wire_h m2 $second_y $outp_gate $gain_drain
-# the short inverter gate leaves no room for an upright pad
-set outn_gate_y [expr {$row_y + 0.49}]
-via $outn_gate $outn_gate_y 1 2 across
-wire_v m2 $outn_gate $second_y $outn_gate_y 0.26
-via $gain_drain 34.3 1 2
-wire_v m2 $gain_drain $second_y 34.3 0.26
+# second on metal1 from the source unit under the inverter gates to the gain stage drain
+set second_y [expr {$row_y + 0.515}]
+rect m1 [expr {$second_x - 0.115}] [expr {$second_y - 0.115}] [expr {$gain_x + 0.685}] [expr {$second_y + 0.115}]
 
 # hit, both inverter drains
 set outp_drain [drain_x $outp_x 0.15]
@@ -342,23 +335,26 @@ wire_v m4 $pb_load [expr {$load_pad + 1.6}] $pb_y
 set o2_y 39.5
 set o2_clamp [strip_x $clamp_x 1]
 set gain_gate [gate_x $gain_x 2]
-via $gain_gate [gate_y $row_y] 1 3
-wire_v m3 $gain_gate [gate_y $row_y] $o2_y
+via $gain_gate [expr {$row_y + 1.75}] 1 3
+wire_v m3 $gain_gate [expr {$row_y + 1.75}] $o2_y
 via [drain_x $pos_x 1] 37.0 1 3
 wire_v m3 [drain_x $pos_x 1] 37.0 $o2_y
 via [drain_x $loadp_x 2] 34.3 1 3
 wire_v m3 [drain_x $loadp_x 2] 34.3 $o2_y
 wire_h m3 $o2_y $gain_gate [drain_x $loadp_x 2]
-via $o2_clamp [expr {$clamp_y + 1.2}] 1 3
-wire_v m3 $o2_clamp $o2_y [expr {$clamp_y + 1.2}]
+set o2_drop 30.9
+set clamp_pad [pad_bottom $clamp_y $clamp_l top]
+wire_v m3 [drain_x $loadp_x 2] 34.3 $o2_drop
+wire_h m3 $o2_drop [drain_x $loadp_x 2] $o2_clamp
+via $o2_clamp [expr {$clamp_pad + 1.0}] 1 3
+wire_v m3 $o2_clamp $o2_drop [expr {$clamp_pad + 1.0}]
 
 # mirror node on metal2 under the row, to the second clamp strip
 set mirror_y 32.4
 set neg_drain [drain_x $neg_x 1]
 set mirror_clamp [strip_x $clamp_x 2]
-set mirror_turn 40.5
 via $neg_drain 34.2 1 2
-wire_v m2 $neg_drain $mirror_y $mirror_turn 0.26
+wire_v m2 $neg_drain $mirror_y 34.2 0.26
 foreach x [list [gate_x $loadp_x 2] [gate_x $loadn_x 2]] {
     via $x [gate_y $row_y] 1 2
     wire_v m2 $x $mirror_y [gate_y $row_y] 0.26
@@ -366,15 +362,15 @@ foreach x [list [gate_x $loadp_x 2] [gate_x $loadn_x 2]] {
 via [drain_x $loadn_x 2] 34.3 1 2
 wire_v m2 [drain_x $loadn_x 2] $mirror_y 34.3 0.26
 wire_h m2 $mirror_y $neg_drain [drain_x $loadn_x 2]
-wire_h m2 $mirror_turn $mirror_clamp $neg_drain
-via $mirror_clamp [expr {$clamp_y + 1.8}] 1 2
-wire_v m2 $mirror_clamp $mirror_turn [expr {$clamp_y + 1.8}] 0.26
+wire_h m2 $mirror_y [drain_x $loadn_x 2] $mirror_clamp
+via $mirror_clamp [expr {$clamp_pad + 1.6}] 1 2
+wire_v m2 $mirror_clamp $mirror_y [expr {$clamp_pad + 1.6}] 0.26
 
 # nmos rings to the load and clamp rings
 rect m1 [expr {$gain_x + 3.3}] [expr {$row_y - 0.115}] [expr {$load_x + 0.35}] [expr {$row_y + 0.115}]
-rect m1 [expr {$load_x + 0.05}] [expr {$load_ring_top - 0.2}] [expr {$load_x + 0.35}] [expr {$row_y + 0.115}]
+rect m1 [expr {$load_x + 0.05}] [expr {$ring_top - 0.2}] [expr {$load_x + 0.35}] [expr {$row_y + 0.115}]
 set loads_tie [expr {$loadn_x + 2.1}]
-rect m1 [expr {$loads_tie - 0.15}] [expr {$nmos_top - 0.2}] [expr {$loads_tie + 0.15}] [expr {$clamp_y + 0.1}]
+rect m1 [expr {$loads_tie - 0.15}] [expr {$ring_top - 0.2}] [expr {$loads_tie + 0.15}] [expr {$row_y + 0.1}]
 
 # ports
 pin inp m2 1 -1.0 -1.15 0.0 -0.85
@@ -382,7 +378,7 @@ pin inn m3 2 -1.0 -2.15 0.0 -1.85
 pin hit m2 3 [expr {$outp_drain + 0.3}] [expr {$hit_y - 0.15}] [expr {$outn_drain - 0.3}] [expr {$hit_y + 0.15}]
 pin ib_disc m2 4 -1.0 [expr {$ib_y - 0.15}] 0.0 [expr {$ib_y + 0.15}]
 pin vdd m1 5 1.0 [expr {$mirror_top - 0.2}] 3.0 [expr {$mirror_top + 0.03}]
-pin vss m2 6 25.0 [expr {$vss_y - 0.15}] 26.0 [expr {$vss_y + 0.15}]
+pin vss m2 6 22.0 [expr {$vss_y - 0.15}] 23.0 [expr {$vss_y + 0.15}]
 
 gds write disc.gds
 quit -noprompt
