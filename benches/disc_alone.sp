@@ -5,17 +5,20 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
 * inn sits at the threshold, VTHR = VREF + 5 mV with the 0.6 V VREF of the
-* bench references. The replica output behind it measures 40 to 57 kOhm
-* from 1 to 10 MHz (schematic, AC at tt), so 50 kOhm stands for it.
+* bench references. The replica output that holds it measured 40 to 57 kOhm
+* from 1 to 10 MHz in an AC run of the schematic channel at tt, so 50 kOhm
+* stands for it.
 vthreshold threshold 0 0.605
 rthreshold threshold inn 50k
 
-* The CSA output measures 50 to 180 kOhm from 1 to 10 MHz (same run), so the
-* steps on inp come through 50 kOhm. The wave is written in .control.
+* The CSA output measured 50 to 180 kOhm over the same band in the same run,
+* so the steps on inp come through 50 kOhm as well. The delay is taken from
+* the crossing at the pins, so the edge that this resistance shapes is not
+* part of it. The wave is written in .control.
 vin drive 0 pwl(0 0.595 1u 0.595)
 rin drive inp 50k
 
-* 6.25 units of 40 nA from the bias mirror, 10 fF of its wire to the disc
+* 6.25 units of 40 nA from the bias mirror, with the bias's 10 fF wire estimate
 ibias ib_disc 0 250n
 cbias ib_disc 0 10f
 
@@ -68,6 +71,9 @@ while k < 5
   let level = -1
   let at = (k + 1)*500n - 5n
   meas tran level find v(hit) at=at
+  if level < 0
+    let settled = 0
+  end
   if expected[k] = 1 & level < 0.9*high
     let settled = 0
   end

@@ -5,7 +5,7 @@ box 0um 0um 0um 0um
 # single-finger fet as the kit draws it at x y: source strip at the left,
 # drain strip at the right, gate contact at the bottom, guard ring strips of
 # metal1 along the bottom and the top
-# A ring that abuts a taller or shorter one takes "glc 0", because the
+# A ring that abuts a taller or shorter one gets "glc 0", because the
 # contacts of the shared strip would not line up.
 proc fet {name device x y w l args} {
     place $name $device $x $y w $w l $l nf 1 topc 0 viagb 100 viagt 100 {*}$args
@@ -83,16 +83,18 @@ proc strip_to_ring {x0 y0 l k side} {
     }
 }
 
-# input pair, each side four 28/0.25 pieces of the schematic's 112/0.25
+# input pair, xinp (A) and xinn (B) each as four parallel 28/0.25 pieces of
+# the schematic's 112/0.25, which LVS merges
 # The pieces run D A B B A A B B A D with every piece the same way round, so
-# a linear gradient along the row cancels. Pieces abut on shared ring strips.
+# the two centroids coincide and a linear gradient along the row cancels.
+# Pieces abut on shared ring strips.
 set pair_pitch 1.68
 set pair_order {dummy a b b a a b b a dummy}
 set pair_w 28
 set pair_l 0.25
 set pair_top [ring_top pfet_01v8 0 $pair_w]
-set da_y 27.2
-set db_y 28.0
+set da_y 27.0
+set db_y 28.3
 set index 0
 foreach side $pair_order {
     set x [expr {$index * $pair_pitch}]
@@ -147,7 +149,7 @@ set inn_end [expr {[gate_x [expr {7 * $pair_pitch}] $pair_l] + 0.15}]
 wire_h m2 -1.0 -1.0 $inp_end
 wire_h m3 -2.0 -1.0 $inn_end
 
-# cascode gates on a vss line to the load ring
+# cascode gates to vss
 set vss_y [expr {$cascode_y - 0.7}]
 set cascode_gate_y [gate_y $cascode_y]
 foreach x [list $casa_x $casb_x] {
@@ -156,8 +158,10 @@ foreach x [list $casa_x $casb_x] {
     wire_v m2 $gx $cascode_gate_y $vss_y 0.26
 }
 
-# poly loads on alternate strips of one array with a dummy strip at each end,
-# both hanging from the top left below the pair
+# poly loads, strips A B A B ... with a dummy strip at each end, hanging from
+# the top left beside the pair
+# Alternate strips share every gradient along the array except one strip
+# pitch (0.83 um) between the two centroids.
 set load_segments 5
 set load_l [expr {410.0 / $load_segments}]
 set load_strips [expr {2 * $load_segments + 2}]
@@ -211,7 +215,7 @@ set mirror_order {xtail1 xtail2 xtail6 xtail3 xbias xtail4 xtail7 xtail5 xsource
 set mirror_gate_y [expr {$row_y + 4.795}]
 set ib_y 38.9
 set src_y 35.0
-set src2_y 35.8
+set src2_y 36.8
 set index 0
 foreach name $mirror_order {
     set x [expr {$index * $mirror_pitch}]
@@ -223,8 +227,8 @@ foreach name $mirror_order {
     wire_v m2 $gx $mirror_gate_y $ib_y 0.26
     switch -glob $name {
         xbias {
-            via $dx 37.1 1 2
-            wire_v m2 $dx 37.1 $ib_y 0.26
+            via $dx 37.3 1 2
+            wire_v m2 $dx 37.3 $ib_y 0.26
         }
         xtail6 - xtail7 {
             via $dx $src2_y 1 2
@@ -260,7 +264,7 @@ via $src_drop [expr {$pair_top - 0.085}] 1 3
 # inverter nmos and gain stage beside the inverter pmos
 # xgain has its gate contact at the top, so that second can run under it on
 # metal1; its right strip is the source, tied down to the ring.
-set outn_x 24.6
+set outn_x 24.05
 set gain_x [expr {$outn_x + 1.58}]
 fet xoutn nfet_01v8 $outn_x $row_y 0.5 0.15
 place xgain nfet_01v8 $gain_x $row_y w 1 l 2 nf 1 botc 0 glc 0 viagb 100 viagt 100
@@ -290,7 +294,7 @@ ring_strips $loadp_x [expr {$loadn_x + 3.515}] $row_y $nmos_top
 
 # second on metal1 from the source unit under the inverter gates to the gain stage drain
 set second_y [expr {$row_y + 0.515}]
-rect m1 [expr {$second_x - 0.115}] [expr {$second_y - 0.115}] [expr {$gain_x + 0.685}] [expr {$second_y + 0.115}]
+rect m1 [expr {$second_x - 0.115}] [expr {$second_y - 0.085}] [expr {$gain_x + 0.685}] [expr {$second_y + 0.085}]
 
 # hit, both inverter drains
 set outp_drain [drain_x $outp_x 0.15]
@@ -331,21 +335,20 @@ wire_v m4 $neg_gate $pb_y [gate_y $row_y]
 via14 $pb_load [expr {$load_pad + 1.6}]
 wire_v m4 $pb_load [expr {$load_pad + 1.6}] $pb_y
 
-# o2 on metal3 over the row, to the first clamp strip
-set o2_y 39.5
+# o2 on metal3 across the row, down beside the nmos loads to the first clamp strip
+set o2_y 36.3
+set o2_drop 30.9
 set o2_clamp [strip_x $clamp_x 1]
+set clamp_pad [pad_bottom $clamp_y $clamp_l top]
 set gain_gate [gate_x $gain_x 2]
+set loadp_drain [drain_x $loadp_x 2]
 via $gain_gate [expr {$row_y + 1.75}] 1 3
 wire_v m3 $gain_gate [expr {$row_y + 1.75}] $o2_y
-via [drain_x $pos_x 1] 37.0 1 3
-wire_v m3 [drain_x $pos_x 1] 37.0 $o2_y
-via [drain_x $loadp_x 2] 34.3 1 3
-wire_v m3 [drain_x $loadp_x 2] 34.3 $o2_y
-wire_h m3 $o2_y $gain_gate [drain_x $loadp_x 2]
-set o2_drop 30.9
-set clamp_pad [pad_bottom $clamp_y $clamp_l top]
-wire_v m3 [drain_x $loadp_x 2] 34.3 $o2_drop
-wire_h m3 $o2_drop [drain_x $loadp_x 2] $o2_clamp
+via [drain_x $pos_x 1] $o2_y 1 3
+via $loadp_drain 34.3 1 3
+wire_h m3 $o2_y $gain_gate $loadp_drain
+wire_v m3 $loadp_drain $o2_y $o2_drop
+wire_h m3 $o2_drop $loadp_drain $o2_clamp
 via $o2_clamp [expr {$clamp_pad + 1.0}] 1 3
 wire_v m3 $o2_clamp $o2_drop [expr {$clamp_pad + 1.0}]
 
