@@ -219,7 +219,12 @@ set src2_y 36.8
 set index 0
 foreach name $mirror_order {
     set x [expr {$index * $mirror_pitch}]
-    place $name pfet_01v8 $x $row_y w 4 l 1 nf 1 botc 0 viagb 100 viagt 100
+    if {$name eq "xsource"} {
+        # no ring of its own, which would sit 0.37 um beside the second drain
+        place $name pfet_01v8 [expr {$x + 0.245}] [expr {$row_y + 0.165}] w 4 l 1 nf 1 botc 0 guard 0
+    } else {
+        place $name pfet_01v8 $x $row_y w 4 l 1 nf 1 botc 0 viagb 100 viagt 100
+    }
     rect m1 [expr {$x + 0.455}] $row_y [expr {$x + 0.685}] [expr {$row_y + 0.6}]
     set gx [gate_x $x 1]
     set dx [drain_x $x 1]
@@ -247,13 +252,15 @@ foreach name $mirror_order {
 wire_h m2 $ib_y -1.0 [expr {[gate_x [expr {8 * $mirror_pitch}] 1] + 0.13}]
 wire_h m2 $src_y [lindex $src_drains 0] [lindex $src_drains end]
 
-# inverter pmos at the end of the row
+# inverter pmos at the end of the row, without a ring like xsource, in the
+# same well and with its source up to the top rail
 set outp_x [expr {8 * $mirror_pitch + 2.43}]
-fet xoutp pfet_01v8 $outp_x $row_y 1 0.15 glc 0
-source_up pfet_01v8 $outp_x $row_y 1
-rect m1 0.025 [expr {$row_y - 0.115}] [expr {$outp_x + 1.555}] [expr {$row_y + 0.115}]
+place xoutp pfet_01v8 [expr {$outp_x + 0.245}] [expr {$row_y + 0.335}] w 1 l 0.15 nf 1 topc 0 guard 0
+rect nwell [expr {$outp_x - 0.4}] [expr {$row_y + 0.165}] [expr {$outp_x + 0.4}] [expr {$row_y + 2.335}]
 set mirror_top [ring_top pfet_01v8 $row_y 4]
-rect m1 0.025 [expr {$mirror_top - 0.2}] [expr {8 * $mirror_pitch + 2.405}] [expr {$mirror_top + 0.03}]
+rect m1 0.025 [expr {$row_y - 0.115}] [expr {8 * $mirror_pitch + 2.405}] [expr {$row_y + 0.115}]
+rect m1 0.025 [expr {$mirror_top - 0.2}] [expr {$outp_x + 0.685}] [expr {$mirror_top + 0.03}]
+rect m1 [expr {$outp_x + 0.455}] [expr {[diff_top pfet_01v8 $row_y 1] - 0.1}] [expr {$outp_x + 0.685}] [expr {$mirror_top}]
 
 # src from the tails down to the pair ring
 set src_drop [lindex $src_drains 2]
