@@ -268,17 +268,18 @@ via $src_drop $src_y 2 3
 wire_v m3 $src_drop $src_y [expr {$pair_top - 0.085}]
 via $src_drop [expr {$pair_top - 0.085}] 1 3
 
-# inverter nmos and gain stage beside the inverter pmos
+# inverter nmos and gain stage beside the inverter pmos, without rings, so
+# that nothing on vss runs beside second
 # xgain has its gate contact at the top, so that second can run under it on
-# metal1; its right strip is the source, tied down to the ring.
+# metal1; its right strip is the source, tied down to the vss line.
 set outn_x 24.05
 set gain_x [expr {$outn_x + 1.58}]
-fet xoutn nfet_01v8 $outn_x $row_y 0.5 0.15
-place xgain nfet_01v8 $gain_x $row_y w 1 l 2 nf 1 botc 0 glc 0 viagb 100 viagt 100
-source_up nfet_01v8 $outn_x $row_y 0.5
-rect m1 [expr {$gain_x + 2.745}] $row_y [expr {$gain_x + 2.975}] [expr {$row_y + 0.5}]
-ring_strips $gain_x [expr {$gain_x + 3.515}] $row_y [ring_top nfet_01v8 $row_y 1]
-rect m1 [expr {$outn_x + 0.025}] [expr {$row_y - 0.115}] [expr {$gain_x + 0.2}] [expr {$row_y + 0.115}]
+place xoutn nfet_01v8 [expr {$outn_x + 0.425}] [expr {$row_y + 0.345}] w 0.5 l 0.15 nf 1 topc 0 guard 0
+place xgain nfet_01v8 [expr {$gain_x + 0.425}] [expr {$row_y + 0.345}] w 1 l 2 nf 1 botc 0 guard 0
+set vss_top [expr {$row_y + 2.515}]
+rect m1 [expr {$outn_x + 0.455}] [expr {[diff_top nfet_01v8 $row_y 0.5] - 0.1}] [expr {$outn_x + 0.685}] [expr {$vss_top + 0.115}]
+rect m1 [expr {$outn_x + 0.455}] [expr {$vss_top - 0.115}] [expr {$load_x + 0.35}] [expr {$vss_top + 0.115}]
+rect m1 [expr {$gain_x + 2.745}] [expr {$row_y - 0.115}] [expr {$gain_x + 2.975}] [expr {$row_y + 0.5}]
 
 # second stage pair in its own well
 set pos_x 30.6
@@ -377,8 +378,8 @@ via $mirror_clamp [expr {$clamp_pad + 1.6}] 1 2
 wire_v m2 $mirror_clamp $mirror_y [expr {$clamp_pad + 1.6}] 0.26
 
 # nmos rings to the load and clamp rings
-rect m1 [expr {$gain_x + 3.3}] [expr {$row_y - 0.115}] [expr {$load_x + 0.35}] [expr {$row_y + 0.115}]
-rect m1 [expr {$load_x + 0.05}] [expr {$ring_top - 0.2}] [expr {$load_x + 0.35}] [expr {$row_y + 0.115}]
+rect m1 [expr {$gain_x + 2.745}] [expr {$row_y - 0.115}] [expr {$load_x + 0.35}] [expr {$row_y + 0.115}]
+rect m1 [expr {$load_x + 0.05}] [expr {$ring_top - 0.2}] [expr {$load_x + 0.35}] [expr {$vss_top + 0.115}]
 set loads_tie [expr {$loadn_x + 2.1}]
 rect m1 [expr {$loads_tie - 0.15}] [expr {$ring_top - 0.2}] [expr {$loads_tie + 0.15}] [expr {$row_y + 0.1}]
 
