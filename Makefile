@@ -65,6 +65,7 @@ sar-cosim: $(LOGIC_BUILD)/trim_sar_short.vvp
 
 # layouts, one Magic script a block, written as GDS into build/layout
 MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_BUILD := build/layout

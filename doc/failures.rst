@@ -472,3 +472,70 @@ ENC of the charge amplifier
    times, far beyond the 40 uW limit. The row can be met only by lowering the noise
    at IN, which the pair, the leakage and the servo source set. The ENC row stays open at every
    corner.
+
+Layout
+------
+
+Figures in this section come from `signoff run` of the block's own configuration, on the drawn
+and extracted block, unless a schematic run is named.
+
+Slow first floor plan of the discriminator
+   The first disc floor plan put the second stage above the mirror row and ran pa and pb on
+   parallel metal4 0.5 um apart for 40 um. The extracted delay at 10 mV overdrive was 101.7 ns at
+   tt against 63.0 ns on the schematic (disc_alone bench). Deleting one net's wiring capacitors at
+   a time in the extracted netlist put 10.7 ns on pa and pb (12.9 fF each, 6.7 fF of it between
+   them), 7 ns on o2 and the mirror node and 3.5 ns on da and db. The second stage now sits beside
+   the cascodes, with pa on metal3 and pb on metal4 apart.
+
+Short resistor segments
+   Loads drawn as 20 segments of 20.5 um and the clamp as 40 of 15 um gave 104.9 ns at tt. Each
+   joint carries about 1.9 fF of head and pad, so the resistors acted as distributed RC lines
+   (19 ns in all). They are now 5 segments of 82 um and 8 of 75 um.
+
+Load on the discriminator's gain node
+   The node second, pulled up only by the 250 nA xsource, cost about 7 ns per fF at ff_hot. The
+   guard ring strip that the generator draws 0.37 um beside a drain strip added about 0.3 fF. The
+   devices on second (xsource, xgain and the inverter) now have no rings of their own and second
+   runs on metal1 under the inverter gates, which took it from 2.57 to 2.04 fF and the delay at
+   ff_hot from 98.2 to 93.4 ns. Moving hit onto metal1 raised its coupling to second from 0.14 to
+   0.18 fF and the delay to 93.95 ns, so it was left on metal2.
+
+Discriminator drawing rules
+   Abutted rings of different heights put the shared strip's contacts out of line (licon.2), so
+   the second device of such a pair is drawn with `glc 0`. An upright via1 pad on a 0.15 um gate
+   came 0.11 um from the source and drain strips (met1.2) and is turned across. Wires with flush
+   ends left 0.15 um notches at corners (met3.1, met4.1) and now have square ends. The well bridge
+   between two ringless PMOS devices left a notch (nwell.2a) until it spanned both wells.
+
+Abutted guard rings
+   Replica pieces whose generator tap rings overlapped gave Magic mcon.2 errors at the shared ring
+   column and metal1 spacing errors between the guard strips. The rings now stand 0.3 um apart and
+   their guard strips are joined by metal1 in the top cell.
+
+Metal3 left in a via stack
+   A stack from metal1 to metal4 leaves a 0.37 x 0.38 um metal3 pad, under the 0.24 um2 minimum
+   area (met3.6). Each such stack in the replica and the discriminator carries a 0.5 x 0.5 um
+   metal3 pad.
+
+Trunk beside the MIM
+   The via pad of the replica's VTH trunk stood 1.335 um from the MIM's capm layer, against the
+   1.34 um of capm.11. The trunk was moved clear of the capacitor.
+
+Rings joined only through the substrate
+   LVS of the replica refused the mirror loads and the cal inverter's NMOS, whose guard rings
+   reached vss only through the substrate. A metal1 bar along the load rings joins them.
+
+Unused gate pads
+   A short device's unused gate contact pad (0.29 x 0.23 um) is under metal1's minimum area. The
+   pads are widened in the replica, and the trim DAC draws long devices with `topc 0` or `botc 0`,
+   because at l = 20 the generator's pad runs the whole gate length.
+
+Bench vectors lost between analyses
+   The replica's own loop bench lost the vectors of its first ac analysis after the second ("no
+   such vector as loop_db"). They are now made before the first analysis, as in the other benches.
+
+Point-symmetric unit order
+   A first search for the trim DAC's unit order kept every bit point-symmetric about the centre.
+   It has no exact quadratic balance for the 8-unit groups, because four pairs whose x^2 add up to
+   16 must all sit at |x| = 2. Letting each group be asymmetric with its centroid still on the
+   centre tile gave the order that is drawn.

@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 900
+WIDTH = 640
 
 
 def main(gds, png):
@@ -18,7 +18,7 @@ def main(gds, png):
     box = layout.top_cell().dbbox()
     if box.empty():
         sys.exit(f"error: {gds} has nothing drawn")
-    height = max(200, min(1400, round(WIDTH * box.height() / box.width())))
+    height = max(200, min(800, round(WIDTH * box.height() / box.width())))
 
     view = lay.LayoutView()
     view.load_layout(gds, True)
