@@ -17,6 +17,14 @@ proc device {name type x y args} {
     place $name $type [num $x] [num $y] nf 1 viagb 100 viagt 100 {*}$args
 }
 
+# highest tile of a column that a track must reach
+proc raise_top {name key y} {
+    upvar $name top
+    if {![dict exists $top $key] || [dict get $top $key] < $y} {
+        dict set top $key $y
+    }
+}
+
 proc bus_y {index} {expr {-1.0 - 0.8 * $index}}
 
 # sink unit array, top row first
@@ -119,10 +127,7 @@ for {set row 0} {$row < $map_rows} {incr row} {
                 set track_x [expr {$x + 3 + 2 * $track}]
                 wire m2 [expr {$track_x - 0.14}] [expr {$y + 1.75}] [expr {$x + 23.49}] [expr {$y + 2.05}]
                 stack $track_x [expr {$y + 1.9}] 2 3
-                set key $column,$track
-                if {![dict exists $track_top $key] || [dict get $track_top $key] < $y} {
-                    dict set track_top $key $y
-                }
+                raise_top track_top $column,$track $y
             }
         }
         incr column
@@ -260,10 +265,7 @@ for {set row 0} {$row < $source_rows} {incr row} {
                 set track_x [expr {$x + 1.2 + 0.8 * $track}]
                 wire m2 [expr {$track_x - 0.14}] [expr {$y + 1.185}] [expr {$x + 3.99}] [expr {$y + 1.485}]
                 stack $track_x [expr {$y + 1.335}] 2 3
-                set key $column,$track
-                if {![dict exists $source_top $key] || [dict get $source_top $key] < $y} {
-                    dict set source_top $key $y
-                }
+                raise_top source_top $column,$track $y
             }
         }
         incr column
