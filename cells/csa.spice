@@ -33,8 +33,15 @@ xc_vbp vdd vbp_f vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=16 ad=5.8 as=5.8 pd=40.6
 xc_f out in sky130_fd_pr__cap_mim_m3_1 w=2.085 l=2.085 ; 10 ff feedback, sets q/cf
 
 * output load
-* The rise is slowed towards the pair's return for less series noise. A 55 fF load took the
-* peak to 52.6 ns at ff_hot, and this one leaves 49 ns.
-xc_out out vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; about 30 ff
+* The rise is slowed towards the pair's return for less series noise. The load sits behind
+* a resistor because the discriminator's input pair, whose common source lags, puts a
+* negative conductance on OUT near the loop's crossover. The resistor gives back a positive
+* one. It is high-sheet poly because res_high_po of the same value puts about 40 fF of its
+* own on OUT.
+xr_out1 out out_r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; four of 0.33 mohm, 1.3 mohm in all
+xr_out2 out_r1 out_r2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; as xr_out1
+xr_out3 out_r2 out_r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; as xr_out1
+xr_out4 out_r3 out_rc vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; as xr_out1
+xc_out out_rc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; about 80 ff, peak 49.3 ns at ff_hot
 
 .ends csa_core

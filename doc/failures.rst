@@ -539,3 +539,20 @@ Point-symmetric unit order
    It has no exact quadratic balance for the 8-unit groups, because four pairs whose x^2 add up to
    16 must all sit at |x| = 2. Letting each group be asymmetric with its centroid still on the
    centre tile gave the order that is drawn.
+
+CSA loop with the drawn discriminator
+   With the three blocks extracted, the CSA loop kept 47.8 deg at ff_hot against 53.1 on the
+   schematic, the peaking time rose from 49.0 to 53.3 ns, and chan at ss_cold put the baseline
+   0.40 mV off at the first vote (CI run of 822289b, one error). Without the discriminator on
+   OUT the loop keeps 73.5 deg (csa_ac at ff_hot with its input pair cut from OUT, scratch run),
+   so the discriminator costs 20 deg on the schematic and 25 extracted. Its input admittance at
+   5 MHz, ff_hot, is -0.77 uS and 60 fF extracted against -0.39 uS and 43 fF on the schematic:
+   the pair's common source lags, so the input shows a negative conductance, and the extracted
+   source net carries 139 fF (the pair's n-well 64 fF, each drain line 30 fF). Deleting those
+   capacitances from the extracted netlist gave back 4 deg, and removing the 30 fF load only
+   0.9 deg. A resistor in series with the load capacitor adds a positive conductance at OUT.
+   With 1.3 Mohm of res_xhigh_po and an 80 fF MIM the loop keeps 58.4 deg and the peak is
+   49.3 ns at ff_hot. The same network in res_high_po peaked at 50.5 ns, because the kit's model
+   puts half of each resistor's 86 fF on its ends. Ideal resistors of 1 to 3 Mohm in the same
+   place changed the ENC by less than 1 e-, so the model's treatment of the high-sheet
+   resistor's noise does not matter here.
