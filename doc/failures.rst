@@ -552,7 +552,8 @@ CSA loop with the drawn discriminator
    capacitances from the extracted netlist gave back 4 deg, and removing the 30 fF load only
    0.9 deg. A resistor in series with the load capacitor adds a positive conductance at OUT.
    With 1.3 Mohm of res_xhigh_po and an 80 fF MIM the loop keeps 58.4 deg and the peak is
-   49.3 ns at ff_hot. The same network in res_high_po peaked at 50.5 ns, because the kit's model
+   49.3 ns at ff_hot, and chan at ss_cold puts the baseline 0.32 mV off (scratch runs of csa_ac,
+   enc and chan). The same network in res_high_po peaked at 50.5 ns, because the kit's model
    puts half of each resistor's 86 fF on its ends. Ideal resistors of 1 to 3 Mohm in the same
    place changed the ENC by less than 1 e-, so the model's treatment of the high-sheet
    resistor's noise does not matter here.
