@@ -18,8 +18,8 @@ rthreshold threshold inn 50k
 vin drive 0 pwl(0 0.595 1u 0.595)
 rin drive inp 50k
 
-* 6.25 units of 40 nA from the bias mirror, with the bias's 10 fF wire estimate
-ibias ib_disc 0 250n
+* 8.25 units of 40 nA from the bias mirror, with the bias's 10 fF wire estimate
+ibias ib_disc 0 330n
 cbias ib_disc 0 10f
 
 xdisc inp inn hit ib_disc vdd 0 disc

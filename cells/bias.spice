@@ -63,14 +63,18 @@ xmdac1 dac_mid vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2
 xmdac_s0 dac_mid vgn dac_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stacked unit, a fraction of 40 na
 xmdac_s1 dac_s1 vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stacked unit, a fraction of 40 na
 
-* ib_disc, 6 units and a stack of four for the quarter unit
-xmdisc_cas ib_disc vcn disc_mid vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 ; reference density
+* ib_disc, 8 units and a stack of four for the quarter unit
+* The drawn discriminator's wiring slowed it by a third at 250 nA, which raised the
+* calibrated dispersion, so its unit is 330 nA.
+xmdisc_cas ib_disc vcn disc_mid vss sky130_fd_pr__nfet_01v8 w=16.5 l=0.5 ad=4.785 as=4.785 pd=33.58 ps=33.58 ; reference density
 xmdisc0 disc_mid vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 na unit
 xmdisc1 disc_mid vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 na unit
 xmdisc2 disc_mid vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 na unit
 xmdisc3 disc_mid vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 na unit
 xmdisc4 disc_mid vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 na unit
 xmdisc5 disc_mid vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 na unit
+xmdisc6 disc_mid vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 na unit
+xmdisc7 disc_mid vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 na unit
 xmdisc_s0 disc_mid vgn disc_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stacked unit, a fraction of 40 na
 xmdisc_s1 disc_s1 vgn disc_s2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stacked unit, a fraction of 40 na
 xmdisc_s2 disc_s2 vgn disc_s3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stacked unit, a fraction of 40 na

@@ -42,6 +42,6 @@ xr_out1 out out_r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; four of 0.33 moh
 xr_out2 out_r1 out_r2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; as xr_out1
 xr_out3 out_r2 out_r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; as xr_out1
 xr_out4 out_r3 out_rc vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; as xr_out1
-xc_out out_rc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; about 80 ff, peak 49.3 ns at ff_hot
+xc_out out_rc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; about 80 ff
 
 .ends csa_core

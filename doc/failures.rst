@@ -557,3 +557,13 @@ CSA loop with the drawn discriminator
    puts half of each resistor's 86 fF on its ends. Ideal resistors of 1 to 3 Mohm in the same
    place changed the ENC by less than 1 e-, so the model's treatment of the high-sheet
    resistor's noise does not matter here.
+
+Discriminator slowed by its wiring
+   At a 250 nA bias unit the drawn discriminator took 83, 77 and 93 ns at 10 mV overdrive (tt,
+   ss_cold, ff_hot, disc_alone bench) against 63, 60 and 69 ns on the schematic, and 141 / 176 ns
+   to rise and fall at 2 mV at tt against 103 / 130 ns (disc bench). A hit near the threshold is
+   shorter than that, so the calibrated thresholds rose to 903 to 1134 e- and their dispersion to
+   69.5 e- rms (CI run of 95e7c52), although the calibration itself kept every search start within
+   0.01 mV. Four cal samples at tt with the same draws gave 68.5 e- rms at 250 nA and 35.9 e- rms at
+   330 nA (thresholds 759 to 847 e-), and the 330 nA unit brings the delays at 10 mV back to 49 /
+   60 ns at tt and 51 / 65 ns at ff_hot. The unit is now 330 nA, which adds about 1.5 uW at tt.
