@@ -564,6 +564,7 @@ Discriminator slowed by its wiring
    to rise and fall at 2 mV at tt against 103 / 130 ns (disc bench). A hit near the threshold is
    shorter than that, so the calibrated thresholds rose to 903 to 1134 e- and their dispersion to
    69.5 e- rms (CI run of 95e7c52), although the calibration itself kept every search start within
-   0.01 mV. Four cal samples at tt with the same draws gave 68.5 e- rms at 250 nA and 35.9 e- rms at
-   330 nA (thresholds 759 to 847 e-), and the 330 nA unit brings the delays at 10 mV back to 49 /
+   0.01 mV. Four cal samples at tt gave 68.5 e- rms at 250 nA and 35.9 e- rms at 330 nA (thresholds
+   759 to 847 e-), in scratch runs that took the extra current from one wider unit so that the
+   mismatch draws stayed the same, and the 330 nA unit brings the delays at 10 mV back to 49 /
    60 ns at tt and 51 / 65 ns at ff_hot. The unit is now 330 nA, which adds about 1.5 uW at tt.
