@@ -98,9 +98,11 @@ and drops CAL. It never shortens SETTLE, and DONE waits for SETTLE to end.
 Results
 -------
 
-The figures below come from schematic simulation only, in one sign-off run at the three corners
-(tt at 1.8 V and 27 C, ss_cold at 1.62 V and -20 C, ff_hot at 1.98 V and 70 C), made by the CI
-script in a clean clone at commit 7b5c6f2. README.md holds the full table with every corner. The
+The figures below come from one sign-off run at the three corners (tt at 1.8 V and 27 C, ss_cold
+at 1.62 V and -20 C, ff_hot at 1.98 V and 70 C), made by the CI script in a clean clone at commit
+0fb1b74. The discriminator, trim DAC and replica are simulated from their extracted layouts
+(capacitance only), the other blocks from their schematics. README.md holds the full table with
+every corner and the schematic figures. The
 ENC is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 .. list-table::
@@ -111,57 +113,57 @@ ENC is an estimate from .noise, because ngspice has no periodic noise analysis.
      - Worst corner
      - Limit
    * - ENC at 10 nA leakage
-     - 239.9 e-
-     - 262.7 e- (ff_hot)
+     - 239.4 e-
+     - 256.6 e- (ff_hot)
      - 200 e-
    * - Peaking time
-     - 45.7 ns
-     - 49.0 ns (ff_hot)
+     - 44.9 ns
+     - 49.6 ns (ff_hot)
      - 50 ns
    * - ToT of 20 fC after calibration at 20 nA
-     - 1066 ns
+     - 1072 ns
      -
      - 900 to 1100 ns
    * - ToT INL, 2 to 20 fC
-     - 1.55%
-     - 1.55% (tt)
+     - 1.42%
+     - 1.42% (tt)
      - 4%
    * - Threshold dispersion after calibration, 20 samples
-     - 45.5 e-
+     - 57.6 e-
      -
      - 60 e-
    * - Trim range over pre-trim spread, 20 samples
-     - 9.78
+     - 12.3
      -
      - at least 5
    * - Trim step DNL, 20 mismatch samples
-     - 0.127 LSB
-     - 0.142 LSB (ss_cold)
+     - 0.188 LSB
+     - 0.211 LSB (ss_cold)
      - 0.5 LSB
    * - Baseline shift, 0 to 20 nA
      - 1.44 mV
      - 1.48 mV (ff_hot)
      - 50 mV
    * - Phase margin, CSA loop
-     - 58.8 deg
-     - 53.1 deg (ff_hot)
+     - 65.2 deg
+     - 61.7 deg (ff_hot)
      - 50 deg
    * - Phase margin, servo loop at 20 nA
      - 63.4 deg
-     - 58.4 deg (ff_hot)
+     - 58.3 deg (ff_hot)
      - 50 deg
    * - Phase margin, replica loop
-     - 70.7 deg
-     - 66.5 deg (ff_hot)
+     - 66.0 deg
+     - 61.4 deg (ff_hot)
      - 50 deg
    * - Analog power with IREF
-     - 35.4 uW
+     - 36.5 uW
      -
      - 40 uW
 
-The discriminator takes 50 ns to rise and 64 ns to fall at 10 mV of overdrive and 103 and 130 ns
-at 2 mV (tt, disc bench). VTHR is VREF + 5 mV, which fires a 1000 e- pulse (9.7 mV at tt) with
-about 4.7 mV of overdrive.
+The drawn discriminator takes 52 ns to rise and 64 ns to fall at 10 mV of overdrive and 106 and
+124 ns at 2 mV (tt, disc bench on the extracted blocks). VTHR is VREF + 5 mV, and a 1000 e- pulse
+peaks 9.1 mV above the baseline at tt.
 
 .. image:: plots/tot_tt.png
 
@@ -174,7 +176,7 @@ The ENC misses its limit at every corner. The noise at IN outside the CSA (the w
 Krummenacher pair, its tail, the discharge and servo sources and the 10 nA leakage itself) gives
 166 e- at tt and 178 e- at ff_hot, so the CSA would need several times the current that the 40 uW
 limit leaves. The discriminator does not fire on a 1000 e- pulse that peaks only 2 mV above VTH,
-and its offset sigma is 2.19 mV against a 1.7 mV budget; the trim covers it with a cover of 9.8.
+and its offset sigma is 2.19 mV against a 1.7 mV budget; the trim covers it with a cover of 12.3.
 A 3 um2 Krummenacher pair spreads I_dis by 4.6% sigma over 20 samples, against 3.7% for the
 30 um2 pair of the plan, which could not follow OUT back down after a hit. Every row that is still
 open is listed in signoff/pending with its reason.
