@@ -567,4 +567,5 @@ Discriminator slowed by its wiring
    0.01 mV. Four cal samples at tt gave 68.5 e- rms at 250 nA and 35.9 e- rms at 330 nA (thresholds
    759 to 847 e-), in scratch runs that took the extra current from one wider unit so that the
    mismatch draws stayed the same, and the 330 nA unit brings the delays at 10 mV back to 49 /
-   60 ns at tt and 51 / 65 ns at ff_hot. The unit is now 330 nA, which adds about 1.5 uW at tt.
+   60 ns at tt and 51 / 65 ns at ff_hot. The unit is now 330 nA, two more 40 nA units in the bias, which adds 1.1 uW at tt (CI run of
+   0fb1b74).

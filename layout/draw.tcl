@@ -1,6 +1,7 @@
 # shared drawing steps for the block scripts, all figures in um
 
-# kit device with its lower-left corner near x y
+# kit device placed with its guard ring's lower-left tap centreline at x y (a pfet's well
+# reaches 0.265 um further out)
 proc place {name device x y args} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
