@@ -89,10 +89,10 @@ Rows that moved by more than a tenth of their margin against the schematic run:
   slowed by its wiring").
 - ToT of 20 fC. It moved by 6 ns, which is not split. A guess is the discriminator's changed delays.
 - Dispersion and trim cover. At a 250 nA unit the drawn discriminator was a third slower and the
-  dispersion was 69.5 e- (CI run of 95e7c52). With the 330 nA unit the same 20 seeds give
-  57.6 e-. The LSB is 98 e- in this run, so the quantization alone is 28 e-. The rest is not split,
-  and the draws differ from those of the schematic run. The pre-trim spread fell from 287.6 to
-  242.9 e- with the new draws.
+  dispersion was 69.5 e- (CI run of 95e7c52). With the 330 nA unit it is 57.6 e-, from other
+  draws, because the bias now holds two more devices. The LSB is 96.5 e- in this run, so the
+  quantization alone is 28 e-. The rest is not split. The pre-trim spread fell from 287.6 to
+  242.9 e-, probably with the new draws (a guess, not measured).
 
 The ENC is split by source in every enc run. At tt: input white 134 e-, pair 97, input 1/f 78,
 leakage 76, CSA load 74, pair tail 65, discharge 55, servo source 49, neighbour 31, CSA bias 30.
