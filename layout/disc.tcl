@@ -43,12 +43,6 @@ proc wire_h {layer y x1 x2 {width 0.3}} {
     rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
-# via from metal1 to metal4 with a metal3 pad of the minimum area
-proc via14 {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    via $x $y 1 4
-}
-
 # strips of a res_high_po_0p35 array: centre of strip k, and the pad heights
 proc strip_x {x0 k} {expr {$x0 + 0.74 + 0.83 * $k}}
 proc pad_bottom {y0 l side} {
@@ -335,12 +329,12 @@ via $pos_gate [gate_y $row_y] 1 3
 wire_v m3 $pos_gate $pa_y [gate_y $row_y]
 via $pa_load [expr {$load_pad + 1.0}] 1 3
 wire_v m3 $pa_load [expr {$load_pad + 1.0}] $pa_y
-via14 $casb_drain $db_y
+via $casb_drain $db_y 1 4
 wire_v m4 $casb_drain $db_y $pb_y
 wire_h m4 $pb_y $casb_drain $neg_gate
-via14 $neg_gate [gate_y $row_y]
+via $neg_gate [gate_y $row_y] 1 4
 wire_v m4 $neg_gate $pb_y [gate_y $row_y]
-via14 $pb_load [expr {$load_pad + 1.6}]
+via $pb_load [expr {$load_pad + 1.6}] 1 4
 wire_v m4 $pb_load [expr {$load_pad + 1.6}] $pb_y
 
 # o2 on metal3 across the row, down beside the nmos loads to the first clamp strip

@@ -41,6 +41,12 @@ proc via {x y from to {direction along}} {
             dict set pads $metal [list $half_x $half_y]
         }
     }
+
+    # metal3 that only carries the stack through has nothing else to meet its minimum area
+    if {$from < 3 && $to > 3} {
+        lassign [dict get $pads m3] half_x half_y
+        dict set pads m3 [list [expr {max($half_x, 0.25)}] [expr {max($half_y, 0.25)}]]
+    }
     dict for {metal half} $pads {
         lassign $half half_x half_y
         rect $metal [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]

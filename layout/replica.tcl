@@ -17,12 +17,6 @@ proc vwire {layer x y1 y2 {width 0.3}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-# metal1 to metal4, with a metal3 pad big enough on its own
-proc stack {x y} {
-    via $x $y 1 4
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
 # input pair in its own well, body on src
 # Each 80/0.6 device is four 20/0.6 pieces in parallel, which LVS merges. The
 # order D A B B A A B B A D puts both centroids in the middle, so a linear
@@ -223,7 +217,7 @@ rect m1 34.165 [expr {$null_high - 0.2}] 36.365 [expr {$null_high + 0.2}]
 
 # miller capacitor, top plate comp reached on metal4
 place xcomp cap_mim_m3_1 27 0 w 20 l 20
-stack 36.24 $head_low
+via 36.24 $head_low 1 4
 rect m4 35.99 19.9 36.49 $head_low
 
 # cal buffers and transmission gates in one column beside a metal3 channel
@@ -318,11 +312,11 @@ dict for {net span} $reach {
 }
 
 # supplies, vdd on metal4 and vss on metal2 and metal3
-stack 7.85 $cascode_y
-stack 7.85 $output_y
+via 7.85 $cascode_y 1 4
+via 7.85 $output_y 1 4
 vwire m4 7.85 $cascode_y $output_y 0.6
-stack [expr {$logic_x + 0.14}] 47.3
-stack 23.2 $output_y
+via [expr {$logic_x + 0.14}] 47.3 1 4
+via 23.2 $output_y 1 4
 hwire m4 23.2 [expr {$logic_x + 0.14}] 47.3 0.6
 vwire m4 23.2 $output_y 47.3 0.6
 via 22.0 0 1 3
