@@ -514,8 +514,8 @@ Abutted guard rings
 
 Metal3 left in a via stack
    A stack from metal1 to metal4 leaves a 0.37 x 0.38 um metal3 pad, under the 0.24 um2 minimum
-   area (met3.6). Each such stack in the replica and the discriminator carries a 0.5 x 0.5 um
-   metal3 pad.
+   area (met3.6). The shared via step now widens metal3 to 0.5 x 0.5 um in every stack that
+   passes through it.
 
 Trunk beside the MIM
    The via pad of the replica's VTH trunk stood 1.335 um from the MIM's capm layer, against the
