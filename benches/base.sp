@@ -1,6 +1,9 @@
 base: baseline shift of out from 0 to 20 nA leakage
+.include cells/channel.spice
 .include benches/lib/sensor.spice
 .include benches/lib/refs.spice
+.include benches/lib/rig.spice
+.include benches/lib/code_mid.spice
 
 * supplies, the neighbour on its own
 vsup vsupply 0 {vdd}
@@ -8,28 +11,19 @@ rsup vsupply vdd 1
 vnbr vnbr 0 {vdd}
 
 .param ileak = 0
-xrefs vref vthr iref vdd 0 refs
-xsens in vref vnbr 0 sensor ileak={ileak}
-xbias iref ib_csa ib_krum ib_servo ib_disc ib_dac ib_rep vdd 0 bias
-rdac vdd ib_dac 1meg
-rrep vdd ib_rep 1meg
+xrig in out hit c4 c3 c2 c1 c0 cal settle vdd vnbr 0 rig ileak={ileak}
 
-xcsa in out ib_csa vdd 0 csa
-xkrum in out vref hit cal settle ib_krum ib_servo vdd 0 krum
-rset settle 0 10k
-rcal cal 0 10k
-xdisc out vthr hit ib_disc vdd 0 disc
-cw_in in 0 5f ; wire estimate, pad to csa gate
-cw_out out 0 8f ; wire estimate, csa to disc and krum
+* code 16, threshold at vthr through the replica
+xcode c4 c3 c2 c1 c0 cal settle 0 code_mid high={vdd}
 
 .control
-save out vdd xkrum.xcore.xservo.s_lim xkrum.xcore.xservo.v_hold
+save out vdd xrig.xch.xcore.xkrum.xservo.s_lim xrig.xch.xcore.xkrum.xservo.v_hold
 
 * an operating point counts only if the servo is inside its range
 * (limiter off its current, hold node off both rails) and out stays put for 2 us after it
 op
 set out_0 = "$&v(out)"
-let servo_ok_0 = (v(xkrum.xcore.xservo.s_lim) gt v(vdd) - 0.1) and (v(xkrum.xcore.xservo.v_hold) gt 0.2)
+let servo_ok_0 = (v(xrig.xch.xcore.xkrum.xservo.s_lim) gt v(vdd) - 0.1) and (v(xrig.xch.xcore.xkrum.xservo.v_hold) gt 0.2)
 set servo_0 = "$&servo_ok_0"
 tran 10n 2u
 meas tran drift_0 pp v(out)
@@ -39,7 +33,7 @@ alterparam ileak = 20n
 reset
 op
 set out_20 = "$&v(out)"
-let servo_ok_20 = (v(xkrum.xcore.xservo.s_lim) gt v(vdd) - 0.1) and (v(xkrum.xcore.xservo.v_hold) gt 0.2)
+let servo_ok_20 = (v(xrig.xch.xcore.xkrum.xservo.s_lim) gt v(vdd) - 0.1) and (v(xrig.xch.xcore.xkrum.xservo.v_hold) gt 0.2)
 set servo_20 = "$&servo_ok_20"
 tran 10n 2u
 meas tran drift_20 pp v(out)

@@ -1,4 +1,5 @@
-csa_ac: loop gain of the csa loop through cf and of the leakage servo loop
+csa_ac: loop gain of the csa loop through cf and of the leakage servo loop in both modes
+.include cells/channel.spice
 .include benches/lib/sensor.spice
 .include benches/lib/refs.spice
 
@@ -7,22 +8,25 @@ vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
 vnbr vnbr 0 {vdd}
 
-* the leakage is 10 nA for the csa loop and 20 nA for the servo loop
+* the leakage is 10 nA for the csa loop, 20 nA and 0 for the servo loop
 .param ileak = 10n
 xrefs vref vthr iref vdd 0 refs
 xsens in vref vnbr 0 sensor ileak={ileak}
-xbias iref ib_csa ib_krum ib_servo ib_disc ib_dac ib_rep vdd 0 bias
-rdac vdd ib_dac 1meg
-rrep vdd ib_rep 1meg
 
-* front end with both loops opened by tian probes, 0 V at dc
-xcsa gate in out ib_csa vdd 0 csa_core
-xkrum in servo out vref hit cal settle ib_krum ib_servo vdd 0 krum_core
-rset settle 0 10k
-rcal cal 0 10k
-xdisc out vthr hit ib_disc vdd 0 disc
-cw_in in 0 5f ; wire estimate, pad to csa gate
-cw_out out 0 8f ; wire estimate, csa to disc and krum
+* code 16 with cal low, settle from its own source
+.param settle_on = 0
+vhigh high 0 {vdd}
+rc4 high c4 1k
+rc3 0 c3 1k
+rc2 0 c2 1k
+rc1 0 c1 1k
+rc0 0 c0 1k
+rcal 0 cal 1k
+vsettle settle_source 0 {settle_on*vdd}
+rsettle settle_source settle 1k
+
+* channel with both loops opened by tian probes, 0 V at dc
+xch gate in servo out hit c4 c3 c2 c1 c0 cal settle vref vthr iref vdd vdd vdd vdd vdd vdd 0 channel_core
 
 vcsa_probe in gate dc 0 ac 0
 icsa_probe 0 in dc 0 ac 0
@@ -31,6 +35,12 @@ iservo_probe 0 servo dc 0 ac 0
 
 .control
 save in gate servo out i(vcsa_probe) i(vservo_probe)
+
+* Vectors made before the first analysis live in the constant plot and
+* survive the later ones.
+let mode = 0
+let servo_margins = vector(3)
+let servo_crossovers = vector(3) - 1
 
 * tian's method: one run with the voltage probe, one with the current probe
 alter vcsa_probe acmag=1
@@ -43,42 +53,67 @@ ac dec 20 10 10g
 alter icsa_probe acmag=0
 let csa_loop = -1/(1 - 1/(2*(ac1.i(vcsa_probe)*ac2.v(in) - ac1.v(in)*ac2.i(vcsa_probe)) + ac1.v(in) + ac2.i(vcsa_probe)))
 
-* a changed leakage needs a new operating point
-alterparam ileak = 20n
-reset
-alter vservo_probe acmag=1
-ac dec 20 0.01 1g
-alter vservo_probe acmag=0
-alter iservo_probe acmag=1
-ac dec 20 0.01 1g
-let servo_loop = -1/(1 - 1/(2*(ac3.i(vservo_probe)*ac4.v(servo) - ac3.v(servo)*ac4.i(vservo_probe)) + ac3.v(servo) + ac4.i(vservo_probe)))
-
 * phase margin at the last fall of the magnitude through one
-setplot ac2
+* cph can start a branch 360 deg away, so the phase is taken into (-360, 0]
 let csa_mag = mag(csa_loop)
 let csa_phase = 180/pi*cph(csa_loop)
 let fc_csa = -1
-let pm_deg = -1000
+let csa_phase_c = 1000
 meas ac fc_csa when csa_mag=1 fall=last
 meas ac csa_phase_c find csa_phase at=fc_csa
-* cph can start a branch 360 deg away, so the phase is taken into (-360, 0]
-let pm_deg = 180 + csa_phase_c - 360*ceil(csa_phase_c/360)
-
-setplot ac4
-let servo_mag = mag(servo_loop)
-let servo_phase = 180/pi*cph(servo_loop)
-let fc_servo = -1
-let leak_pm_deg = -1000
-meas ac fc_servo when servo_mag=1 fall=last
-meas ac servo_phase_c find servo_phase at=fc_servo
-let leak_pm_deg = 180 + servo_phase_c - 360*ceil(servo_phase_c/360)
-
-if ac2.fc_csa > 0
-  print ac2.pm_deg
+if fc_csa > 0 & csa_phase_c < 1000
+  let pm_deg = 180 + csa_phase_c - 360*ceil(csa_phase_c/360)
+  print pm_deg
   print ac1.gain_db
 end
-if ac4.fc_servo > 0
-  print ac4.leak_pm_deg
+
+* servo loop: normal mode at 20 nA, then settle mode at 0 and 20 nA
+while mode < 3
+  if mode = 0
+    alterparam ileak = 20n
+  end
+  if mode = 1
+    alterparam ileak = 0
+    alterparam settle_on = 1
+  end
+  if mode = 2
+    alterparam ileak = 20n
+  end
+  reset
+  alter vservo_probe acmag=1
+  ac dec 20 0.01 1g
+  set voltage_run = "$curplot"
+  alter vservo_probe acmag=0
+  alter iservo_probe acmag=1
+  ac dec 20 0.01 1g
+  alter iservo_probe acmag=0
+  let servo_loop = -1/(1 - 1/(2*({$voltage_run}.i(vservo_probe)*v(servo) - {$voltage_run}.v(servo)*i(vservo_probe)) + {$voltage_run}.v(servo) + i(vservo_probe)))
+  let servo_mag = mag(servo_loop)
+  let servo_phase = 180/pi*cph(servo_loop)
+  let fc_servo = -1
+  let servo_phase_c = 1000
+  meas ac fc_servo when servo_mag=1 fall=last
+  meas ac servo_phase_c find servo_phase at=fc_servo
+  if fc_servo > 0 & servo_phase_c < 1000
+    let servo_margins[mode] = 180 + servo_phase_c - 360*ceil(servo_phase_c/360)
+    let servo_crossovers[mode] = fc_servo/1k
+  end
+  let mode = mode + 1
+end
+
+let leak_pm_deg = servo_margins[0]
+let settle0_pm_deg = servo_margins[1]
+let settle20_pm_deg = servo_margins[2]
+let settle_pm_deg = min(settle0_pm_deg, settle20_pm_deg)
+let leak_fc_khz = servo_crossovers[0]
+let settle0_fc_khz = servo_crossovers[1]
+let settle20_fc_khz = servo_crossovers[2]
+print leak_fc_khz settle0_fc_khz settle20_fc_khz
+if leak_fc_khz > 0
+  print leak_pm_deg
+end
+if settle0_fc_khz > 0 & settle20_fc_khz > 0
+  print settle0_pm_deg settle20_pm_deg settle_pm_deg
 end
 .endc
 .end

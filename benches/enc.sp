@@ -1,25 +1,19 @@
 enc: equivalent noise charge and peaking time at 10 nA leakage
+.include cells/channel.spice
 .include benches/lib/sensor.spice
 .include benches/lib/refs.spice
+.include benches/lib/rig.spice
+.include benches/lib/code_mid.spice
 
 * supplies, the neighbour on its own
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
 vnbr vnbr 0 {vdd}
 
-xrefs vref vthr iref vdd 0 refs
-xsens in vref vnbr 0 sensor ileak=10n
-xbias iref ib_csa ib_krum ib_servo ib_disc ib_dac ib_rep vdd 0 bias
-rdac vdd ib_dac 1meg
-rrep vdd ib_rep 1meg
+xrig in out hit c4 c3 c2 c1 c0 cal settle vdd vnbr 0 rig ileak=10n
 
-xcsa in out ib_csa vdd 0 csa
-xkrum in out vref hit cal settle ib_krum ib_servo vdd 0 krum
-rset settle 0 10k
-rcal cal 0 10k
-xdisc out vthr hit ib_disc vdd 0 disc
-cw_in in 0 5f ; wire estimate, pad to csa gate
-cw_out out 0 8f ; wire estimate, csa to disc and krum
+* code 16, threshold at vthr through the replica
+xcode c4 c3 c2 c1 c0 cal settle 0 code_mid high={vdd}
 
 * 1000 e- in a 1.5 ns pulse leaving in at 200 ns
 .param qtest = 1000*1.602177e-19

@@ -63,9 +63,9 @@ cal search through the logic
 .include "{root}/benches/lib/clock_analog.spice"
 rload_settle settle_l 0 1k
 .control
-save v(done_a) v(c4) v(c3) v(c2) v(c1) v(c0) v(xrig.xch.vth) v(out)
+save v(done_a) v(c4) v(c3) v(c2) v(c1) v(c0) v(xrig.xch.xcore.vth) v(out)
 tran 2n {end}
-wrdata search_wave.txt v(done_a) v(c4) v(c3) v(c2) v(c1) v(c0) v(xrig.xch.vth) v(out)
+wrdata search_wave.txt v(done_a) v(c4) v(c3) v(c2) v(c1) v(c0) v(xrig.xch.xcore.vth) v(out)
 .endc
 .end
 """
@@ -133,7 +133,7 @@ class Steps:
 
     def operating_point(self):
         self.session.command("op")
-        return self.session.vector("v(xrig.xch.vth)")[0], self.session.vector("v(out)")[0]
+        return self.session.vector("v(xrig.xch.xcore.vth)")[0], self.session.vector("v(out)")[0]
 
     def set_code(self, code, vthr_mv):
         bits = {f"b{bit}": (code >> bit) & 1 for bit in range(5)}

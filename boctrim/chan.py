@@ -54,7 +54,10 @@ def evaluate(time, signals):
 
     rises, falls = crossings(time, signals["hit"], level)
     quiet_start = done_rises[0] + 1e-6 if done else HIT_TIMES_S[0]
-    extra = np.count_nonzero((rises >= quiet_start) & (rises < HIT_TIMES_S[0]))
+    in_window = np.zeros(len(rises), bool)
+    for start in HIT_TIMES_S:
+        in_window |= (rises >= start) & (rises < start + HIT_WINDOW_S)
+    extra = np.count_nonzero((rises >= quiet_start) & ~in_window)
     if extra:
         errors.append(f"{extra} pulses with no charge")
 

@@ -8,20 +8,22 @@ import numpy as np
 from boctrim.waveform import MeasureError, run_post
 
 # first match wins; paths are the instance paths that ngspice gives in its noise vectors
+CORE = r"^xrig\.xch\.xcore\."
 SOURCES = (
-    ("input_flicker", r"^xcsa\.xcore\.xm_in\.1overf$"),
-    ("input_white", r"^xcsa\.xcore\.xm_in\."),
-    ("csa_load", r"^xcsa\.xcore\.xm_(load|casp)\."),
-    ("csa_bias", r"^xcsa\."),
-    ("leakage", r"^xsens\.xmleak\."),
-    ("neighbour", r"^xsens\."),
-    ("discharge", r"^xkrum\.xcore\.xpair\.xmk_dis\."),
-    ("pair_tail", r"^xkrum\.xcore\.xpair\.xmk_(tail|tdiode|trep|tref\d)\."),
-    ("pair", r"^xkrum\.xcore\.xpair\.xmk_(ref|out)\."),
-    ("krum_bias", r"^xkrum\.xcore\.xpair\."),
-    ("servo_source", r"^xkrum\.xcore\.xservo\.xms_src\d\."),
-    ("servo", r"^xkrum\."),
-    ("bias", r"^xbias\."),
+    ("input_flicker", CORE + r"xcsa\.xm_in\.1overf$"),
+    ("input_white", CORE + r"xcsa\.xm_in\."),
+    ("csa_load", CORE + r"xcsa\.xm_(load|casp)\."),
+    ("csa_bias", CORE + r"xcsa\."),
+    ("leakage", r"^xrig\.xsens\.xleak\."),
+    ("neighbour", r"^xrig\.xsens\."),
+    ("discharge", CORE + r"xkrum\.xpair\.xmk_dis\."),
+    ("pair_tail", CORE + r"xkrum\.xpair\.xmk_(tail|tdiode|trep|tref\d)\."),
+    ("pair", CORE + r"xkrum\.xpair\.xmk_(ref|out)\."),
+    ("krum_bias", CORE + r"xkrum\.xpair\."),
+    ("servo_source", CORE + r"xkrum\.xservo\.xms_src\d\."),
+    ("servo", CORE + r"xkrum\."),
+    ("bias", CORE + r"xbias\."),
+    ("threshold", CORE + r"x(dac|rep|disc)\."),
 )
 OTHER = "other"
 MOS = re.compile(r"^v\(onoise_total\.m\.(\S+?)\.msky130_fd_pr__\w+(\.1overf)?\)$")

@@ -49,9 +49,15 @@ def test_missing_hit_is_an_error():
     assert figures["errors"] == 1 and "58 us" in errors[0]
 
 
-def test_extra_pulse_is_an_error():
-    figures, _ = evaluate(*channel_run(extra_at=57e-6))
-    assert figures["errors"] == 1
+@pytest.mark.parametrize("extra_at", [57e-6, 63e-6, 69e-6, 75e-6])
+def test_extra_pulse_before_or_between_the_hits_is_an_error(extra_at):
+    figures, errors = evaluate(*channel_run(extra_at=extra_at))
+    assert figures["errors"] == 1 and errors == ["1 pulses with no charge"]
+
+
+def test_pulse_before_calibration_ends_is_no_error():
+    figures, _ = evaluate(*channel_run(extra_at=40e-6))
+    assert figures["errors"] == 0
 
 
 def test_calibration_not_done_is_an_error():

@@ -4,8 +4,8 @@ import pytest
 from boctrim.enc import main, read_raw, split
 from boctrim.waveform import MeasureError
 
-INPUT = "onoise_total.m.xcsa.xcore.xm_in.msky130_fd_pr__nfet_01v8"
-LEAKAGE = "onoise_total.m.xsens.xmleak.msky130_fd_pr__nfet_01v8"
+INPUT = "onoise_total.m.xrig.xch.xcore.xcsa.xm_in.msky130_fd_pr__nfet_01v8"
+LEAKAGE = "onoise_total_r.xrig.xsens.xleak.rshot"
 SUPPLY = "onoise_total_rsup"
 
 
@@ -26,7 +26,8 @@ def known_values():
         INPUT + ".1overf": 4e-3,
         INPUT + ".id": 3e-3,
         LEAKAGE: 12e-3,
-        LEAKAGE + ".1overf": 0.0,
+        LEAKAGE + "_1overf": 0.0,
+        LEAKAGE + "_thermal": 12e-3,
         SUPPLY: 0.0,
         SUPPLY + "_1overf": 0.0,
         SUPPLY + "_thermal": 0.0,

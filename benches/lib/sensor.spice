@@ -1,14 +1,21 @@
+* sensor leakage, a noiseless dc current with exactly its shot noise 2qI
+* A resistor of 2kT/(qI) makes 4kT/R = 2qI, and a cccs copies its short-circuit current into in.
+* Its value follows the absolute temperature through tc1, so the noise stays 2qI at every corner.
+* A kit transistor is no such source: in weak inversion its model gives 1.6 to 1.9 times 2qI.
+.subckt leakage in vss ileak=10n
+ileak_dc in vss {ileak}
+rshot shot vss shot_resistor r={2*1.380649e-23*300.15/(1.602176634e-19*max(ileak, 1e-15))}
+vshot shot vss 0
+fshot in vss vshot 1
+.model shot_resistor r tnom=27 tc1={1/300.15}
+.ends leakage
+
 * bench sensor fixture
 .subckt sensor in vref vdd vss ileak=10n
 
 cdet in vss 300f
 
-* the leakage is a transistor for its shot noise, and carries nothing at ileak=0
-ileak_ref vdd leak_gate {ileak}
-xmleak_ref leak_gate leak_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak inversion
-xmleak in leak_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak inversion
-* the gate capacitor filters the reference noise, so only the leakage device's own shot noise reaches in
-cleak_gate leak_gate vss 10p
+xleak in vss leakage ileak={ileak}
 
 ccouple in nb_in 100f
 
