@@ -111,6 +111,9 @@ while k < 8
   let level = -1
   let at = (k + 1)*500n - 5n
   meas tran level find v(hit) at=at
+  if level < 0
+    let settled = 0
+  end
   if expected[k] = 1 & level < 0.9*high
     let settled = 0
   end
@@ -139,23 +142,22 @@ if settled = 1 & rise2 > 0 & fall2 > 0 & rise10 > 0 & fall10 > 0 & rise2 < 480n 
   let fall2_ns = fall2*1e9
   let rise10_ns = rise10*1e9
   let fall10_ns = fall10*1e9
-  echo "rise2_ns = $&rise2_ns"
-  echo "fall2_ns = $&fall2_ns"
-  echo "rise10_ns = $&rise10_ns"
-  echo "fall10_ns = $&fall10_ns"
+  let delay2_ns = max(rise2_ns, fall2_ns)
+  let delay10_ns = max(rise10_ns, fall10_ns)
+  print rise2_ns fall2_ns rise10_ns fall10_ns delay2_ns delay10_ns
 else
   echo "delays failed"
 end
 if idle > 0
   let supply_ua = idle*1e6
-  echo "supply_ua = $&supply_ua"
+  print supply_ua
 end
-if pulse_peak > 0
+if pulse_peak >= 0
   let pulse_fires = 0
   if pulse_peak > half
     let pulse_fires = 1
   end
-  echo "pulse_fires = $&pulse_fires"
+  print pulse_fires
 end
 .endc
 .end

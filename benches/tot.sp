@@ -32,8 +32,8 @@ iq in 0 pwl(
 + )
 
 .control
-save v(hit) v(vsupply)
+save v(hit) v(out) v(vsupply)
 tran 2n 26u
-wrdata tot_hit.txt v(hit) v(vsupply)
+wrdata tot_hit.txt v(hit) v(out) v(vsupply)
 .endc
 .end

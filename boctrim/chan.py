@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from boctrim.waveform import CODE_BITS, MeasureError, crossings, decode, read_wrdata, run_post, value_at
+from boctrim.waveform import CODE_BITS, MeasureError, crossings, decode, mean_between, read_wrdata, run_post, value_at
 
 COLUMNS = ["hit", "done", "c4", "c3", "c2", "c1", "c0", "out", "supply"]
 RESET_RELEASE_S = 2e-6
@@ -24,13 +24,6 @@ BASELINE_SPAN_S = (1e-6, 0.1e-6)
 
 def code_at(time, signals, when, level):
     return int(decode([value_at(time, signals[name], when) for name in CODE_BITS], level))
-
-
-def mean_between(time, signal, start, end):
-    inside = (time >= start) & (time <= end)
-    if not start >= time[0] or not end <= time[-1] or np.count_nonzero(inside) < 2:
-        raise MeasureError(f"{start * 1e6:g} to {end * 1e6:g} us lies outside the run")
-    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def baseline_before(time, out, when):

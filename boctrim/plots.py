@@ -14,7 +14,7 @@ from boctrim.waveform import CODE_BITS, decode, read_wrdata
 
 
 def tot_curve(folder, target):
-    time, signals = read_wrdata(folder / "tot_hit.txt", ["hit", "supply"])
+    time, signals = read_wrdata(folder / "tot_hit.txt", tot.COLUMNS)
     values = tot.tot_per_pulse(time, signals["hit"], 0.5 * np.median(signals["supply"]), tot.PULSE_TIMES_S, tot.WINDOW_S) * 1e9
     slope, offset = np.polyfit(tot.CHARGES_FC, values, 1)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 5), sharex=True, height_ratios=[3, 1])

@@ -39,6 +39,13 @@ def value_at(time, signal, when):
     return float(np.interp(when, time, signal))
 
 
+def mean_between(time, signal, start, end):
+    inside = (time >= start) & (time <= end)
+    if not start >= time[0] or not end <= time[-1] or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{start * 1e6:g} to {end * 1e6:g} us lies outside the run")
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 CODE_BITS = ("c4", "c3", "c2", "c1", "c0")
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from boctrim.tot import CHARGES_FC, PULSE_TIMES_S, WINDOW_S, inl_percent, main, tot_per_pulse
+from boctrim.tot import CHARGES_FC, PULSE_TIMES_S, WINDOW_S, inl_percent, main, tot_per_pulse, undershoot_per_pulse
 from boctrim.waveform import MeasureError, crossings
 
 
@@ -71,3 +71,42 @@ def test_missing_and_garbled_files_fail(tmp_path):
     (tmp_path / "tot_hit.txt").write_text("time hit\nnot numbers\n")
     with pytest.raises(MeasureError):
         main(str(tmp_path))
+
+
+def pulses_with_return(depths, baseline=0.6, width=500e-9, delay=50e-9, step=1e-9):
+    """HIT pulses on the bench schedule; OUT rises during each and dips by its depth for 300 ns after HIT falls."""
+    time, hit = square_pulses(np.full(len(depths), width), PULSE_TIMES_S, delay, step)
+    out = np.full_like(time, baseline)
+    for start, depth in zip(PULSE_TIMES_S, depths):
+        fall = start + delay + width
+        out[(time >= start) & (time < fall)] += 0.05
+        out[(time >= fall) & (time < fall + 300e-9)] -= depth
+    return time, hit, out
+
+
+def test_undershoot_of_known_depths_in_either_order():
+    depths = np.array([2e-3, 0, 7e-3, 1e-3, 0, 3e-3, 0.5e-3, 4e-3])
+    for order in (depths, depths[::-1]):
+        time, hit, out = pulses_with_return(order)
+        found = undershoot_per_pulse(time, hit, out, 0.9, PULSE_TIMES_S, WINDOW_S)
+        assert found == pytest.approx(order, abs=1e-6)
+        assert found.max() == pytest.approx(7e-3, abs=1e-6)
+
+
+def test_overshoot_above_the_baseline_is_no_undershoot():
+    time, hit, out = pulses_with_return(np.full(8, -3e-3))
+    assert undershoot_per_pulse(time, hit, out, 0.9, PULSE_TIMES_S, WINDOW_S) == pytest.approx(np.zeros(8))
+
+
+def test_dip_while_hit_is_high_is_no_undershoot():
+    time, hit, out = pulses_with_return(np.zeros(8))
+    out[(time >= PULSE_TIMES_S[2] + 100e-9) & (time < PULSE_TIMES_S[2] + 200e-9)] -= 0.2
+    found = undershoot_per_pulse(time, hit, out, 0.9, PULSE_TIMES_S, WINDOW_S)
+    assert found == pytest.approx(np.zeros(8))
+
+
+def test_undershoot_without_a_fall_fails():
+    time, hit, out = pulses_with_return(np.zeros(8))
+    hit[time > PULSE_TIMES_S[5]] = 1.8
+    with pytest.raises(MeasureError):
+        undershoot_per_pulse(time, hit, out, 0.9, PULSE_TIMES_S, WINDOW_S)
