@@ -112,6 +112,15 @@ chan: logic
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# threshold sweep on the extracted blocks at tt: does the 1000 e- test charge of enc fire at each VTHR
+VTHR_SWEEP_MV := 4,4.5,5,5.5,6,6.25,6.5,7
+
+.PHONY: vthr-sweep
+
+vthr-sweep: logic layout
+	signoff sim -j 2 signoff/boctrim.toml enc --corner tt --at vthr_mv=$(VTHR_SWEEP_MV) --out build/signoff/vthr_sweep \
+		| grep -oE 'vthr_mv=[0-9.]+: |fires_1000=[0-9]+|enc_e=[0-9.]+|peak_ns=[0-9.]+' | paste - - - -
+
 signoff: logic layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 

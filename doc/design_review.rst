@@ -266,3 +266,102 @@ follow OUT back down after a hit, and OUT fell 170 mV below its baseline after 1
 The pair now has 3 um2 devices, an 8 fF capacitor from OUT to the common source and a tail 4%
 stronger, and the servo hold outlasts HIT by about 0.5 us. I_dis then spreads 4.6% sigma over 20
 samples at tt, against 3.7% for the 30 um2 pair. doc/failures.rst records each step with its run.
+
+Review of the drawn core
+------------------------
+
+With disc, trimdac and replica drawn and extracted, the channel was run where no row looked: at
+points of the specification's range between the corners, with a neighbour that has its own
+discriminator, with a second hit soon after the first, and with the ENC floor measured around one
+kit input device in ideal surroundings. Thirteen faults were found. The benches and rows in the
+last column now cover each of them at the four corners of the lock, and every one that the
+present front end misses is listed in signoff/pending with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - The CSA's output load sits behind res_xhigh_po, a resistor outside the four devices that
+       the specification allows.
+     - Open. The front end is to be rebuilt with the specification's devices only.
+     - LVS of the channel's cells and every bench, once the CSA is rebuilt
+   * - D2
+     - The ENC was called out of reach on an analysis that held the Krummenacher pair, the
+       sources at IN, the CSA load and the 36 ns return fixed. Around one pfet 40/0.25 input at
+       14 uA in ideal surroundings the floor is 115 e- at tt and 126 e- at ff_hot.
+     - Open. A front end rebuilt toward those floors (pfet input, quiet sources at IN, a
+       50 to 75 ns return), with a budget for every source.
+     - enc (enc, its split by source) at every corner
+   * - D3
+     - The sensor leakage was a weak-inversion nfet, which the kit's model gives 1.6 times 2qI,
+       so the leakage share of the ENC read 76 e- in place of about 60 e-.
+     - A noiseless 10 nA source with a shot-noise resistor of 2kT/(qI) copied into IN.
+     - tests/test_leakage.py (2qI within 2% at the tt and ff_hot temperatures), enc
+   * - D4
+     - Peaking reached 49.6 ns at ff_hot and 50.4 ns at ff, 1.62 V, 70 C, inside the range.
+     - Open. Design budget of 45 ns at every corner of the lock.
+     - enc (peaking) at every corner, ss_hot included
+   * - D5
+     - A 2 fC hit puts 9.7 mV on the neighbour's OUT against a threshold 4.7 mV above its
+       baseline, so the neighbour fires. The bench neighbour had no discriminator.
+     - A crosstalk bench whose neighbour is a whole channel at the same threshold. The front end
+       that removes the crosstalk is open.
+     - xtalk (crosstalk_2fc) at every corner
+   * - D6
+     - OUT rang at about 3 MHz while SETTLE was high, and the first-vote offset came within
+       0.01 mV of its check between the corners. Only the normal mode's margin was measured.
+     - The servo loop's margin is measured in the SETTLE mode at 0 and 20 nA.
+     - csa_ac (settle_pm), chan and chan0 at every corner
+   * - D7
+     - OUT falls 22 mV below its baseline after 2 fC and 55 mV after 20 fC, for about 0.3 us,
+       so a hit in that window reads short.
+     - Open. A return without overshoot, 5 mV at most.
+     - tot (undershoot) at every corner
+   * - D8
+     - replica_ac held code 16 only. At code 31 the margin falls to 53.9 deg at ff_hot.
+     - The loop is opened at codes 0, 16 and 31 and the row takes the worst.
+     - replica_ac (replica_pm) at every corner
+   * - D9
+     - The dispersion (57.6 e-) was not split. Quantization explains 28 e-, and 250 to 470 e- of
+       each calibrated threshold is the discriminator's dynamic overdrive, which a DC
+       calibration does not trim.
+     - cal prints the split by sample and checks each bit's decision against the settled one.
+       A faster first stage of the discriminator is open.
+     - cal (dispersion and its stretch rows)
+   * - D10
+     - No row read the disc bench, a failed level measure passed, the 2 mV pulse test did not
+       fire, and VTHR came from a sweep made before the blocks were drawn.
+     - Rows on both delays and the pulse test, every measure checked, VTHR from a sweep on the
+       extracted blocks (`make vthr-sweep`).
+     - disc (disc_delay2, disc_delay10, disc_pulse) at every corner
+   * - D11
+     - The servo's hold kicks OUT by about 4.5 mV at each edge of HIT, so a 650 e- hit 0.65 us
+       after a 1000 e- hit fires.
+     - A double-pulse bench. A hold that does not kick is open.
+     - dpulse (double_pulse_baseline) at every corner
+   * - D12
+     - The pair's isolated p-well was written as 1 fF where the kit's junction gives 5 to 7 fF,
+       and tot at ff_hot fails with about 2 fF more.
+     - Open. Each isolated well as the kit's junction at its area.
+     - tot at every corner
+   * - D13
+     - The ENC and the first-vote offset are worst at ss, 1.62 V, 70 C, a point that no corner
+       signed.
+     - The lock has the corner ss_hot.
+     - every row at ss_hot
+
+Smaller findings and their handling:
+
+- enc, base and csa_ac now drive the discriminator's reference through the replica at code 16
+  and keep the channel's HIT-to-IN coupling, because they use the channel netlist itself.
+- chan counts a pulse between its hit windows as an error, and power gives no figure while HIT
+  is high at rest. power prints the supply current of every block.
+- A HIT longer than the 2.5 us hold timer still releases the hold during the pulse. It belongs
+  with the hold's redesign.
+- The DAC's bit lines couple 13 to 21 fF into the unit gate line (read from the extraction, not
+  simulated). No row looks at the code-change kick yet.
