@@ -12,8 +12,8 @@ xcore in in in out hit code4 code3 code2 code1 code0 cal settle vref vthr iref
 xbias iref ib_csa ib_krum ib_servo ib_disc ib_dac ib_rep vdd_bias vss bias
 
 * front end
-xcsa gate in out ib_csa vdd_csa vss csa_core
-xkrum in servo out vref hit cal settle ib_krum ib_servo vdd_krum vss krum_core
+xcsa gate in out ib_csa vdd_csa vss csa
+xkrum in servo out vref hit cal settle ib_krum ib_servo vdd_krum vss krum
 
 * threshold
 xdac sum code4 code3 code2 code1 code0 ib_dac vdd_dac vss trimdac

@@ -1,9 +1,5 @@
-.subckt csa in out ib_csa vdd vss
-xcore in in out ib_csa vdd vss csa_core
-.ends csa
-
 * the input gate has its own pin so that csa_ac can break the loop there
-.subckt csa_core gate in out ib_csa vdd vss
+.subckt csa gate in out ib_csa vdd vss
 
 * input and cascode
 xm_in n_casc gate vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.25 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; weak inversion at 12 uA, less gate capacitance
@@ -44,4 +40,4 @@ xr_out3 out_r2 out_r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; as xr_out1
 xr_out4 out_r3 out_rc vss sky130_fd_pr__res_xhigh_po w=0.35 l=44 ; as xr_out1
 xc_out out_rc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; about 80 ff
 
-.ends csa_core
+.ends csa

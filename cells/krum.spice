@@ -1,12 +1,8 @@
-.subckt krum in out vref hit cal settle ib_krum ib_servo vdd vss
-xcore in in out vref hit cal settle ib_krum ib_servo vdd vss krum_core
-.ends krum
-
 * the servo source has its own pin so that csa_ac can break the servo loop there
-.subckt krum_core in servo out vref hit cal settle ib_krum ib_servo vdd vss
+.subckt krum in servo out vref hit cal settle ib_krum ib_servo vdd vss
 xpair in out vref ib_krum vdd vss krum_pair
 xservo servo out vref hit cal settle ib_servo vdd vss krum_servo
-.ends krum_core
+.ends krum
 
 .subckt krum_pair in out vref ib_krum vdd vss
 

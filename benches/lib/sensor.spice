@@ -21,8 +21,8 @@ ccouple in nb_in 100f
 
 * neighbour front end with its own bias and detector, settle held low
 cnb_det nb_in vss 300f
-xnb_csa nb_in nb_out nb_ib_csa vdd vss csa
-xnb_krum nb_in nb_out vref vss vss nb_settle nb_ib_krum nb_ib_servo vdd vss krum
+xnb_csa nb_in nb_in nb_out nb_ib_csa vdd vss csa
+xnb_krum nb_in nb_in nb_out vref vss vss nb_settle nb_ib_krum nb_ib_servo vdd vss krum
 xnb_bias nb_iref nb_ib_csa nb_ib_krum nb_ib_servo nb_ib_disc nb_ib_dac nb_ib_rep vdd vss bias
 inb_iref vdd nb_iref 1u
 rnb_disc vdd nb_ib_disc 1meg
