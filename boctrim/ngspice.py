@@ -37,6 +37,9 @@ _PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_
 _STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
+# vector type of a node voltage in ngspice's sim.h
+_VOLTAGE = 3
+
 
 def user_init():
     """The lines of the .spiceinit that batch ngspice reads and libngspice does not."""
@@ -61,6 +64,9 @@ class Session:
             raise SimulationError(f"libngspice not found: {error}") from None
         self._library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self._library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self._library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self._library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         self.lines = []
         self._log = open(log_path, "a") if log_path else None
         self._exited = False
@@ -98,6 +104,34 @@ class Session:
         if not info or not info.contents.real or info.contents.length <= 0:
             raise SimulationError(f"no vector {name}")
         return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
+
+    def voltages(self):
+        """Every node voltage of the last operating point, by node name; device-internal nodes are left out."""
+        plot = self._library.ngSpice_CurPlot()
+        names = self._library.ngSpice_AllVecs(plot)
+        found = {}
+        index = 0
+        while names and names[index]:
+            name = names[index].decode()
+            index += 1
+            info = self._library.ngGet_Vec_Info(plot + b"." + name.encode())
+            if "#" in name or not info or info.contents.type != _VOLTAGE:
+                continue
+            if info.contents.length != 1:
+                raise SimulationError(f"{plot.decode()} is no operating point")
+            found[name] = info.contents.real[0]
+        if not found:
+            raise SimulationError("no node voltages in the last plot")
+        return found
+
+    def use(self, title):
+        """Make the newest loaded circuit of that title the current one."""
+        for line in self.command("setcirc"):
+            fields = line.strip().split("\t")
+            if len(fields) >= 2 and fields[-1].strip() == title and fields[-2].isdigit():
+                self.command(f"setcirc {fields[-2]}")
+                return
+        raise SimulationError(f"no circuit '{title}' is loaded")
 
     def close(self):
         if self._log:

@@ -34,3 +34,26 @@ def test_unknown_command_and_vector_fail():
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(SimulationError):
         Session(str(tmp_path / "absent.sp"))
+
+
+def test_circuits_are_chosen_by_title_and_keep_their_values():
+    session = Session(DECK)
+    session.command(f"source {Path(__file__).parent / 'cases' / 'rc_divider.sp'}")
+    session.command("op")
+    assert session.voltages() == pytest.approx({"a": 1.0, "b": 0.5})
+    session.use("rc step with a known time constant")
+    session.command("alter v1 dc = 2")
+    session.command("op")
+    assert session.voltages() == pytest.approx({"a": 2.0, "b": 2.0})
+    session.use("rc divider at half the supply")
+    session.command("op")
+    assert session.voltages()["b"] == pytest.approx(0.5)
+
+
+def test_unknown_circuit_and_a_transient_plot_fail():
+    session = Session(DECK)
+    with pytest.raises(SimulationError):
+        session.use("no such circuit")
+    session.command("tran 1n 3u")
+    with pytest.raises(SimulationError):
+        session.voltages()
