@@ -1,6 +1,6 @@
 import pytest
 
-from boctrim.search import SearchError, bisect_threshold, widen_and_bisect
+from boctrim.search import SearchError, bisect_crossing, bisect_threshold, widen_and_bisect
 
 
 def step_at(threshold, calls=None):
@@ -60,3 +60,40 @@ def test_widening_grows_geometrically():
     calls = []
     widen_and_bisect(step_at(5000.0, calls), 1000.0, 100.0, 10.0, 30000.0)
     assert len(calls) <= 20
+
+
+def side_of(crossing, calls=None, at_crossing=0.0):
+    def side(x):
+        if calls is not None:
+            calls.append(x)
+        if abs(x - crossing) < at_crossing:
+            return 0
+        return 1 if x > crossing else -1
+    return side
+
+
+@pytest.mark.parametrize("crossing", [-3.3, -0.21, 0.0, 0.37, 7.9])
+def test_crossing_found_on_either_side_of_zero(crossing):
+    found = bisect_crossing(side_of(crossing), 0.0, 0.5, 0.02, -20.0, 20.0)
+    assert found == pytest.approx(crossing, abs=0.02)
+
+
+def test_crossing_probe_at_the_crossing_ends_the_search():
+    calls = []
+    assert bisect_crossing(side_of(0.25, calls, 0.005), 0.0, 0.5, 0.02, -20.0, 20.0) == 0.25
+    assert calls == [-0.5, 0.5, 0.0, 0.25]
+
+
+def test_crossing_search_never_probes_twice():
+    calls = []
+    bisect_crossing(side_of(-3.3, calls), 0.0, 0.5, 0.02, -20.0, 20.0)
+    assert len(calls) == len(set(calls))
+
+
+def test_reversed_test_or_no_crossing_fails():
+    with pytest.raises(SearchError):
+        bisect_crossing(lambda x: -1 if x > 1.0 else 1, 0.0, 0.5, 0.02, -20.0, 20.0)
+    with pytest.raises(SearchError):
+        bisect_crossing(side_of(30.0), 0.0, 0.5, 0.02, -20.0, 20.0)
+    with pytest.raises(SearchError):
+        bisect_crossing(side_of(0.0), 30.0, 0.5, 0.02, -20.0, 20.0)
