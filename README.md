@@ -91,7 +91,8 @@ Rows that moved by more than a tenth of their margin against the schematic run:
 - Dispersion and trim cover. At a 250 nA unit the drawn discriminator was a third slower and the
   dispersion was 69.5 e- (CI run of 95e7c52). With the 330 nA unit it is 57.6 e-, from other
   draws, because the bias now holds two more devices. The LSB is 96.5 e- in this run, so the
-  quantization alone is 28 e-. The rest is not split. The pre-trim spread fell from 287.6 to
+  quantization alone is 28 e-. The rest is not split in that run (cal now splits it, see
+  Calibration bench). The pre-trim spread fell from 287.6 to
   242.9 e-, probably with the new draws (a guess, not measured).
 
 The ENC is split by source in every enc run. At tt: input white 134 e-, pair 97, input 1/f 78,
@@ -118,6 +119,58 @@ A 1000 e- hit peaks 9.1 mV above the baseline at tt (enc transient of the same r
 VTHR on the enc bench at tt, made at commit 176a8b8 when the peak was 8.7 mV, fired the
 discriminator up to VREF + 6 mV and no higher, and it has not been repeated on the drawn blocks.
 VTHR is VREF + 5 mV.
+
+### Calibration bench
+
+cal runs once for each mismatch sample. The SAR search runs through the logic in one batch ngspice
+run, and every other figure comes from one libngspice session that holds the deck twice. The plain
+copy finds the operating point of each state (code, CAL and VTHR) from scratch, and the second copy
+takes that solution as its nodesets, so each bisection step starts its 220 ns transient in a few
+Newton iterations. The copies are changed by alter, and by alterparam and reset, never loaded
+again, because libngspice does not free a loaded circuit (the session peaks near 1.2 GB).
+
+| figure | meaning |
+|---|---|
+| code | calibrated code |
+| first_vote_mv | OUT at the first vote less OUT in the settled state of the steps |
+| thr_e | threshold at the calibrated code, by charge bisection to 10 e- |
+| pre_e, range_e | threshold at code 16, and its span from code 0 to 31, with VTHR at VREF + 45 mV, to 25 e- |
+| gain_uv_e | OUT's peak above its baseline for a 1000 e- hit at the calibrated code, in uV/e- |
+| dc_mv | DC trip point above the settled baseline at the calibrated code with CAL low, to 0.02 mV |
+| quant_e | dc_mv less the nominal 5 mV, over the gain (the trim's residual) |
+| dc_e, dyn_e | dc_mv over the gain, and thr_e less dc_e (the discriminator's dynamic overdrive) |
+| gain_e | the nominal 5 mV over the gain |
+| bitK_match, bits_matched | 1 where the search's decision on bit K equals the settled one at the same trial code (CAL high, no charge, HIT high keeps the bit), and their sum |
+
+The stretch rows dispersion_quantization, dispersion_gain and dispersion_overdrive are the sigmas of
+quant_e, gain_e and dyn_e, search_bits_matched is the mean of bits_matched, and the goal
+dispersion_rest is the rest of the dispersion in quadrature, negative when the three shares add up
+to more than the dispersion.
+
+dc_mv is found by bisecting the VTHR offset at which HIT turns high with no charge. Within about
+0.01 mV of that point HIT sits at the input threshold of the servo's hold logic, and the operating
+point is not unique there (one solution holds the servo 0.9 mV off the baseline). The bisection
+therefore uses Newton's method alone and counts a probe without an operating point as HIT high.
+HIT is then checked high, with every fallback allowed, 0.04 mV below the trip point.
+
+First four samples at tt, `signoff sim -j 2 signoff/boctrim.toml cal --corner tt --samples 4`:
+
+| sample | code | thr_e | gain_uv_e | dc_mv | quant_e | dc_e | dyn_e | gain_e | bits_matched |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 11 | 828.1 | 9.386 | 4.742 | -27.5 | 505.2 | 322.9 | 532.7 | 5 |
+| 2 | 18 | 828.1 | 9.330 | 4.570 | -46.1 | 489.9 | 338.3 | 535.9 | 5 |
+| 3 | 18 | 896.9 | 9.232 | 4.570 | -46.5 | 495.0 | 401.8 | 541.6 | 5 |
+| 4 | 19 | 928.1 | 9.332 | 5.117 | 12.6 | 548.3 | 379.8 | 535.8 | 4 |
+
+Over these four the sigma of thr_e is 50.4 e-, of quant_e 27.8, of gain_e 3.7 and of dyn_e 36.4,
+which leaves 20.6 e- in quadrature. In sample 4 the search kept bit 0 although HIT is low at code
+19 once settled. The 20-sample figures come with the next CI run.
+
+A sample took 210 to 224 s of CPU in that run: about 100 s of search, about 55 s of operating
+points from scratch (each about 3000 iterations of gmin stepping, for the idle state, the five trial
+codes and the four bisection states) and 30 steps of 1.5 to 2.5 s. Before this bench used nodesets
+it took 254 to 339 s on the same samples, with every step spending about 0.5 s in reset, 3.7 s in an
+operating point from scratch and 2.5 s in a 400 ns transient.
 
 ### Drawn blocks
 
