@@ -92,8 +92,8 @@ Rows that moved by more than a tenth of their margin against the schematic run:
   dispersion was 69.5 e- (CI run of 95e7c52). With the 330 nA unit it is 57.6 e-, from other
   draws, because the bias now holds two more devices. The LSB is 96.5 e- in this run, so the
   quantization alone is 28 e-. The rest is not split in that run (cal now splits it, see
-  Calibration bench). The pre-trim spread fell from 287.6 to
-  242.9 e-, probably with the new draws (a guess, not measured).
+  Calibration bench). The pre-trim spread fell from 287.6 to 242.9 e-, probably with the new
+  draws (a guess, not measured).
 
 The ENC is split by source in every enc run. At tt: input white 134 e-, pair 97, input 1/f 78,
 leakage 76, CSA load 74, pair tail 65, discharge 55, servo source 49, neighbour 31, CSA bias 30.
