@@ -335,9 +335,11 @@ class Bench:
         finally:
             self.session.command("optran 1 1 1 100n 10u 0")
 
-        # HIT must be high, with every fallback allowed, just below the trip point
+        # with every fallback allowed, HIT must be high just below the trip point and low just above it
         if not self.hit_at_dc(trip - 2 * DC_RESOLUTION_MV):
             raise CalError(f"HIT is low at DC {2 * DC_RESOLUTION_MV:g} mV below the trip point")
+        if self.hit_at_dc(trip + 2 * DC_RESOLUTION_MV):
+            raise CalError(f"HIT is high at DC {2 * DC_RESOLUTION_MV:g} mV above the trip point")
         self.set_vthr(self.state.vthr_mv)
         return self.state.vthr_mv - trip
 

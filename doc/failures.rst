@@ -473,6 +473,50 @@ ENC of the charge amplifier
    at IN, which the pair, the leakage and the servo source set. The ENC row stays open at every
    corner.
 
+Benches of the drawn core
+-------------------------
+
+The benches added after the review of the drawn core found the failures below in the design as it
+stands. Figures come from `signoff sim` of the named bench at each corner, with disc, trimdac and
+replica extracted and csa, krum and bias on their schematics. None is mended yet, and each row is
+listed in signoff/pending.
+
+First vote at ss_hot
+   At ss, 1.62 V, 70 C the baseline at the first vote lies 0.54 mV off its settled value with no
+   leakage (chan0) and 0.40 mV with 20 nA (chan), against a check of half an LSB (0.40 mV). With
+   no leakage OUT rails high from about 4 to 7 us, is still 27 to 91 mV high at 8 to 10 us, and
+   moves by about 50 mV when SETTLE ends at 12.2 us. The servo in its normal mode then takes the
+   rest down with a time constant near 3 us (2.30 mV at 20 us, 1.17 mV at 22 us). The margin of
+   the servo loop in the SETTLE mode at its balance point is 101 to 103 deg at every corner
+   (csa_ac), so the swing during SETTLE is the large-signal start-up, not a small-signal
+   instability.
+
+Crosstalk into the neighbour
+   With a neighbour that has its own discriminator at the same threshold (xtalk), a 2 fC hit
+   puts 1297 e- equivalent on the neighbour's OUT at tt and 1352 e- at ff_hot, 11.5 and 11.9% of
+   the hit, and fires it. At ss_cold and ss_hot the peak is as large but too short for the slower
+   discriminator. The neighbour's pulse is bipolar (+12.1 mV at 23 ns, -10.7 mV at 97 ns for 2 fC
+   at tt). After 10 and 20 fC the neighbour fires a second time 20 to 60 ns after the channel's
+   HIT falls, when IN steps back by about 1.8 mV as OUT leaves the CSA's low-gain region near
+   1.66 V.
+
+Kick of the servo's hold
+   OUT drops 5.2 to 6.4 mV within 1.4 ns of HIT rising and jumps 3.4 to 4.0 mV when the hold
+   releases 475 to 532 ns after HIT falls (dpulse). The baseline from 0.5 to 2 us after a 1000 e-
+   hit therefore lies 2.5 to 4.3 mV off, and a 650 e- hit 0.6 or 1 us after the first hit's HIT
+   falls fires at tt and ff_hot, which it does not on a quiet baseline. The kicks line up with the
+   edges of the switched pass gate. A run with the hold input tied low was not made here.
+
+Undershoot after a hit
+   OUT falls 22.0 mV below its baseline after 2 fC and 57.7 mV after 20 fC at tt, and 82.4 mV
+   after 20 fC at ff_hot (tot). The runs do not split the cause. A guess is the lag of the
+   Krummenacher pair's common source behind OUT at the end of the discharge.
+
+Pulse 2 mV past the threshold
+   A pulse of 20 ns rise and 60 ns return that peaks 2 mV above VTH leaves HIT below 1 mV at every
+   corner (disc). The discriminator needs 106 to 148 ns at 2 mV overdrive, longer than the pulse
+   stays above VTH.
+
 Layout
 ------
 
