@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from boctrim.ngspice import FAILURE, Session, SimulationError, user_init
+from boctrim.ngspice import Session, SimulationError, failures, user_init
 from boctrim.search import SearchError, bisect_crossing, widen_and_bisect
 from boctrim.waveform import CODE_BITS, MeasureError, crossings, decode, read_wrdata, value_at
 
@@ -196,7 +196,7 @@ def run_search(root, folder, header, netlist, vdd):
     (folder / "search.sp").write_text(text)
     with open(folder / "search.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    failed = [line for line in (folder / "search.log").read_text(errors="replace").splitlines() if FAILURE.search(line)]
+    failed = failures((folder / "search.log").read_text(errors="replace").splitlines())
     if result.returncode != 0 or failed:
         raise CalError(f"search run failed: {failed[0] if failed else result.returncode}")
     return read_search(folder / "search_wave.txt", vdd)

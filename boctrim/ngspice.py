@@ -18,8 +18,33 @@ FAILURE = re.compile(
 )
 
 
+# An operating point that ngspice finds by another method after one has failed is a solution. A
+# numeric error inside the failed attempt (the kit's high-sheet poly model can overflow there)
+# belongs to that attempt alone.
+STEPPING_STARTS = re.compile(r"^\s*Note: Starting (dynamic gmin|true gmin|source) stepping", re.IGNORECASE)
+STEPPING_FAILED = re.compile(r"^\s*Warning: (dynamic gmin|true gmin|source) stepping failed", re.IGNORECASE)
+STEPPING_COMPLETED = re.compile(r"^\s*Note: (dynamic gmin|true gmin|source) stepping completed", re.IGNORECASE)
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def failures(lines):
+    """Lines that void a run, less the errors of a stepping attempt that failed before a later one completed."""
+    failed, inside, abandoned = [], None, []
+    for line in lines:
+        if STEPPING_STARTS.search(line):
+            inside = []
+        elif STEPPING_FAILED.search(line) and inside is not None:
+            abandoned += inside
+            inside = None
+        elif STEPPING_COMPLETED.search(line) and inside is not None:
+            failed += inside
+            inside, abandoned = None, []
+        elif FAILURE.search(line):
+            (failed if inside is None else inside).append(line)
+    return failed + (inside or []) + abandoned
 
 
 class _VectorInfo(ctypes.Structure):
@@ -94,7 +119,7 @@ class Session:
         start = len(self.lines)
         self._library.ngSpice_Command(text.encode())
         new = self.lines[start:]
-        failed = [line for line in new if FAILURE.search(line)]
+        failed = failures(new)
         if failed or self._exited:
             raise SimulationError(f"'{text}': " + (failed[0] if failed else "ngspice exited"))
         return new

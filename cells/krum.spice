@@ -151,6 +151,9 @@ xms_joff inj_g settle_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=
 xms_tfeed t_feed ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
 xms_tsw t_cap hit_n t_feed vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
 xms_tclr t_cap hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
+* The feed's current is dumped while hit is low, so its drain never swings by the supply at a
+* hit edge and kicks the ib_servo gate line through its gate-drain capacitance.
+xms_tdump t_feed hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
 xct_timer t_cap vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 60 ff
 xms_tmp timeout_n t_cap vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; slow input, longer
 xms_tmn timeout_n t_cap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; slow input, longer
@@ -160,7 +163,11 @@ xms_tbn timeout timeout_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 
 * hit stretched by about 0.5 us (20 nA on about 10 fF), so the servo does not take in the
 * return of out after a hit
 xms_sp stretch hit_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast rise
-xms_sn stretch n_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 nA, slow fall
+xms_sn stretch n_str vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 nA, slow fall
+* The sink has a diode of its own. On n_ref, the full swing of its drain kicked the tail of the
+* transconductor at every hit edge, even during calibration with the hold off.
+xms_sfeed n_str ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+xms_sd n_str n_str vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xms_nd
 xcs_stretch stretch vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 10 ff with the gates
 xms_stp stretch_n stretch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
 xms_stn stretch_n stretch vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic

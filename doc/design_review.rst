@@ -315,7 +315,9 @@ present front end misses is listed in signoff/pending with its figure.
    * - D6
      - OUT rang at about 3 MHz while SETTLE was high, and the first-vote offset came within
        0.01 mV of its check between the corners. Only the normal mode's margin was measured.
-     - The servo loop's margin is measured in the SETTLE mode at 0 and 20 nA.
+     - The servo loop's margin is measured in the SETTLE mode at 0 and 20 nA. It is about
+       100 deg at the balance point, where the start-up injector is idle, while chan still rings
+       with OUT well above it. The loop with the injector conducting is not measured yet.
      - csa_ac (settle_pm), chan and chan0 at every corner
    * - D7
      - OUT falls 22 mV below its baseline after 2 fC and 55 mV after 20 fC, for about 0.3 us,

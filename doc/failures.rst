@@ -482,14 +482,38 @@ replica extracted and csa, krum and bias on their schematics. None is mended yet
 listed in signoff/pending.
 
 First vote at ss_hot
-   At ss, 1.62 V, 70 C the baseline at the first vote lies 0.54 mV off its settled value with no
-   leakage (chan0) and 0.40 mV with 20 nA (chan), against a check of half an LSB (0.40 mV). With
-   no leakage OUT rails high from about 4 to 7 us, is still 27 to 91 mV high at 8 to 10 us, and
-   moves by about 50 mV when SETTLE ends at 12.2 us. The servo in its normal mode then takes the
-   rest down with a time constant near 3 us (2.30 mV at 20 us, 1.17 mV at 22 us). The margin of
-   the servo loop in the SETTLE mode at its balance point is 101 to 103 deg at every corner
-   (csa_ac), so the swing during SETTLE is the large-signal start-up, not a small-signal
-   instability.
+   At ss, 1.62 V, 70 C the baseline at the first vote lay 0.54 mV off its settled value with no
+   leakage (chan0) and 0.40 mV with 20 nA (chan), against a check of half an LSB (0.40 mV), in
+   the CI run of 6809ce2. With no leakage OUT rails high from about 4 to 7 us, is still 27 to
+   91 mV high at 8 to 10 us, and moves by about 50 mV when SETTLE ends at 12.2 us. The servo in its
+   normal mode then took the rest down with a time constant near 3 us (2.30 mV at 20 us, 1.17 mV
+   at 22 us). With the hit-edge kicks of the servo removed (below) the same benches give 0.36 and
+   0.29 mV at ss_hot (scratch runs of chan0 and chan at each corner).
+
+Ringing while SETTLE is high
+   The servo loop in the SETTLE mode keeps 99.9 to 103.6 deg at its balance point, at 0 and 20 nA
+   and at every corner (csa_ac). chan at tt still rings at about 3 MHz (a period of 0.33 to
+   0.35 us) with 25 to 35 mV of amplitude from 7.1 to 9.5 us, while OUT sits 90 to 160 mV above
+   its settled level. The ring does not decay, so it is a large-signal cycle away from the point
+   at which csa_ac opens the loop. A guess is the start-up injector, which conducts only while
+   OUT is well above VREF and is idle at the balance point. No row measures the loop with the
+   injector conducting yet.
+
+Search decisions on a kicked servo
+   In the CI run of 6809ce2 the dispersion was 60.01 e- against at most 60 (cal at tt, 20
+   samples), and in 6 of the 20 samples the search decided one bit unlike the settled decision
+   at the same trial code. Re-run with more nodes saved (search deck of sample 10), each HIT edge
+   during calibration moved n_ref by up to 7.6 mV and the ib_servo gate line by about 6 mV,
+   because the timer's feed swung its drain by 0.86 V and the stretch sink on n_ref swung its
+   drain by the supply. The transconductor's common source moved by 4.8 mV, v_filt by 1.8 mV and
+   v_hold by 3.8 mV, although the hold stays off while CAL is high, so OUT drifted by 1 to 2 mV
+   through the vote of the next bit. With the vote moved to 192 cycles after each code change
+   (short logic build, scratch runs of six of those samples) four of them ended at the code whose
+   DC trip point lies in the expected band, so the error came from the drift, not from the
+   decision itself. The stretch sink now has a diode of its own and the timer's feed current is
+   dumped to VSS while HIT is low. The same search deck then showed no step of v_filt at a HIT
+   edge, and 4 of 19 samples decided a bit unlike the settled decision (scratch run of cal at tt,
+   other mismatch draws because the servo has three more devices).
 
 Crosstalk into the neighbour
    With a neighbour that has its own discriminator at the same threshold (xtalk), a 2 fC hit

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boctrim.ngspice import Session, SimulationError
+from boctrim.ngspice import Session, SimulationError, failures
 
 DECK = str(Path(__file__).parent / "cases" / "rc_step.sp")
 
@@ -57,3 +57,34 @@ def test_unknown_circuit_and_a_transient_plot_fail():
     session.command("tran 1n 3u")
     with pytest.raises(SimulationError):
         session.voltages()
+
+
+def test_error_of_an_abandoned_stepping_attempt_is_no_failure():
+    recovered = [
+        "Note: Starting dynamic gmin stepping",
+        "Error: -1.44071e+157, 2 out of range for ^",
+        "Warning: Dynamic gmin stepping failed",
+        "Note: Starting true gmin stepping",
+        "Note: True gmin stepping completed",
+    ]
+    assert failures(recovered) == []
+
+
+def test_error_without_a_later_solution_fails():
+    given_up = [
+        "Note: Starting dynamic gmin stepping",
+        "Error: -1.44071e+157, 2 out of range for ^",
+        "Warning: Dynamic gmin stepping failed",
+        "Note: Starting true gmin stepping",
+        "Warning: True gmin stepping failed",
+    ]
+    assert failures(given_up) == ["Error: -1.44071e+157, 2 out of range for ^"]
+    assert failures(given_up[:2]) == ["Error: -1.44071e+157, 2 out of range for ^"]
+
+
+def test_error_inside_a_completed_attempt_or_outside_any_fails():
+    inside = ["Note: Starting true gmin stepping", "Error: singular matrix", "Note: True gmin stepping completed"]
+    assert failures(inside) == ["Error: singular matrix"]
+    assert failures(["Error: no such vector", "Note: Starting source stepping", "Note: Source stepping completed"]) == [
+        "Error: no such vector"
+    ]
