@@ -7,7 +7,8 @@ it at a constant I_dis of about 20 nA, and a discriminator marks the time over t
 ToT = Q/I_dis plus a constant of about 85 ns. A separate low-pass servo takes the sensor leakage
 (0 to 20 nA) at the input, so the discharge current and the baseline do not depend on it. The
 servo's input is held while HIT is high after calibration and for about 0.5 us after it falls, so
-a hit leaves the baseline where it was.
+a hit does not move the servo. The hold's switch kicks OUT by 3 to 5 mV at each edge of HIT (see
+Known limitations).
 
 At power-up a successive-approximation controller trims the threshold with the input quiet. The
 trim current flows through R_TRIM = 32 kOhm in the feedback of a replica transconductor that holds
@@ -42,8 +43,9 @@ Pins
      - baseline of OUT and the threshold reference during calibration
    * - VTHR
      - analog in
-     - VREF + 1000 e- at the measured gain (about 9 mV)
-     - threshold reference after calibration
+     - VREF + 5 mV
+     - threshold reference after calibration, set so that a 1000 e- hit fires with about 1 mV of
+       overdrive to spare
    * - OUT
      - analog out
      - baseline at VREF
@@ -98,12 +100,12 @@ and drops CAL. It never shortens SETTLE, and DONE waits for SETTLE to end.
 Results
 -------
 
-The figures below come from one sign-off run at the three corners (tt at 1.8 V and 27 C, ss_cold
-at 1.62 V and -20 C, ff_hot at 1.98 V and 70 C), made by the CI script in a clean clone at commit
-0fb1b74. The discriminator, trim DAC and replica are simulated from their extracted layouts
-(capacitance only), the other blocks from their schematics. README.md holds the full table with
-every corner and the schematic figures. The
-ENC is an estimate from .noise, because ngspice has no periodic noise analysis.
+The figures below come from one sign-off run at the four corners (tt at 1.8 V and 27 C, ss_cold
+at 1.62 V and -20 C, ff_hot at 1.98 V and 70 C, ss_hot at 1.62 V and 70 C), made by the CI script
+in a clean clone at commit 484c97a. The discriminator, trim DAC and replica are simulated from
+their extracted layouts (capacitance only), the other blocks from their schematics. README.md
+holds the full table with every corner and the project's own rows. The ENC is an estimate from
+.noise, because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -113,27 +115,27 @@ ENC is an estimate from .noise, because ngspice has no periodic noise analysis.
      - Worst corner
      - Limit
    * - ENC at 10 nA leakage
-     - 239.4 e-
-     - 256.6 e- (ff_hot)
+     - 235.3 e-
+     - 256.8 e- (ss_hot)
      - 200 e-
    * - Peaking time
-     - 44.9 ns
-     - 49.6 ns (ff_hot)
+     - 44.0 ns
+     - 49.2 ns (ff_hot)
      - 50 ns
    * - ToT of 20 fC after calibration at 20 nA
-     - 1072 ns
+     - 1077 ns
      -
      - 900 to 1100 ns
    * - ToT INL, 2 to 20 fC
-     - 1.42%
-     - 1.42% (tt)
+     - 1.31%
+     - 2.58% (ss_hot)
      - 4%
    * - Threshold dispersion after calibration, 20 samples
-     - 57.6 e-
+     - 52.7 e-
      -
      - 60 e-
    * - Trim range over pre-trim spread, 20 samples
-     - 12.3
+     - 8.55
      -
      - at least 5
    * - Trim step DNL, 20 mismatch samples
@@ -141,20 +143,20 @@ ENC is an estimate from .noise, because ngspice has no periodic noise analysis.
      - 0.211 LSB (ss_cold)
      - 0.5 LSB
    * - Baseline shift, 0 to 20 nA
-     - 1.44 mV
-     - 1.48 mV (ff_hot)
+     - 1.43 mV
+     - 1.87 mV (ss_hot)
      - 50 mV
    * - Phase margin, CSA loop
-     - 65.2 deg
-     - 61.7 deg (ff_hot)
+     - 66.3 deg
+     - 63.1 deg (ff_hot)
      - 50 deg
    * - Phase margin, servo loop at 20 nA
      - 63.4 deg
      - 58.3 deg (ff_hot)
      - 50 deg
-   * - Phase margin, replica loop
-     - 66.0 deg
-     - 61.4 deg (ff_hot)
+   * - Phase margin, replica loop, codes 0, 16 and 31
+     - 58.7 deg
+     - 53.9 deg (ff_hot)
      - 50 deg
    * - Analog power with IREF
      - 36.5 uW
@@ -162,8 +164,8 @@ ENC is an estimate from .noise, because ngspice has no periodic noise analysis.
      - 40 uW
 
 The drawn discriminator takes 52 ns to rise and 64 ns to fall at 10 mV of overdrive and 106 and
-124 ns at 2 mV (tt, disc bench on the extracted blocks). VTHR is VREF + 5 mV, and a 1000 e- pulse
-peaks 9.1 mV above the baseline at tt.
+124 ns at 2 mV (tt, disc bench of the same run). A 1000 e- hit peaks about 9.3 mV above the
+baseline at tt, and it fires the discriminator for VTHR up to VREF + 6.0 mV (`make vthr-sweep`).
 
 .. image:: plots/tot_tt.png
 
@@ -172,11 +174,11 @@ peaks 9.1 mV above the baseline at tt.
 Known limitations
 -----------------
 
-The ENC misses its limit at every corner. The noise at IN outside the CSA (the weak-inversion
-Krummenacher pair, its tail, the discharge and servo sources and the 10 nA leakage itself) gives
-166 e- at tt and 178 e- at ff_hot, so the CSA would need several times the current that the 40 uW
-limit leaves. The discriminator does not fire on a 1000 e- pulse that peaks only 2 mV above VTH,
-and its offset sigma is 2.19 mV against a 1.7 mV budget; the trim covers it with a cover of 12.3.
-A 3 um2 Krummenacher pair spreads I_dis by 4.6% sigma over 20 samples, against 3.7% for the
-30 um2 pair of the plan, which could not follow OUT back down after a hit. Every row that is still
-open is listed in signoff/pending with its reason.
+The ENC misses its limit at every corner. A 2 fC hit fires the neighbouring channel at tt and
+ff_hot, because about 12% of each hit's signal reaches the neighbour's OUT. OUT undershoots its
+baseline by 22 mV after 2 fC and by up to 84 mV after 20 fC, and the hold's switch leaves the
+baseline 3.9 to 4.7 mV off from 0.5 to 2 us after a hit. The discriminator does not fire on a pulse
+that peaks only 2 mV above VTH, and it draws 2.76 uA against a budget of 1.0 uA. While SETTLE is
+high OUT rings at about 3 MHz before it settles. A 3 um2 Krummenacher pair spreads I_dis by 4.6%
+sigma over 20 samples, against 3.7% for the 30 um2 pair of the plan, which could not follow OUT
+back down after a hit. Every row that is still open is listed in signoff/pending with its reason.

@@ -275,7 +275,8 @@ points of the specification's range between the corners, with a neighbour that h
 discriminator, with a second hit soon after the first, and with the ENC floor measured around one
 kit input device in ideal surroundings. Thirteen faults were found. The benches and rows in the
 last column now cover each of them at the four corners of the lock, and every one that the
-present front end misses is listed in signoff/pending with its figure.
+present front end misses is listed in signoff/pending with its figure. The figures of those
+benches at the four corners are in README.md, from the CI run of 484c97a.
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +334,8 @@ present front end misses is listed in signoff/pending with its figure.
        each calibrated threshold is the discriminator's dynamic overdrive, which a DC
        calibration does not trim.
      - cal prints the split by sample and checks each bit's decision against the settled one.
-       A faster first stage of the discriminator is open.
+       The check found HIT edges kicking the servo during calibration, which the servo's stretch
+       sink and timer feed no longer do. A faster first stage of the discriminator is open.
      - cal (dispersion and its stretch rows)
    * - D10
      - No row read the disc bench, a failed level measure passed, the 2 mV pulse test did not

@@ -476,10 +476,10 @@ ENC of the charge amplifier
 Benches of the drawn core
 -------------------------
 
-The benches added after the review of the drawn core found the failures below in the design as it
-stands. Figures come from `signoff sim` of the named bench at each corner, with disc, trimdac and
-replica extracted and csa, krum and bias on their schematics. None is mended yet, and each row is
-listed in signoff/pending.
+The benches added after the review of the drawn core found the failures below. Figures come from
+the CI run of 484c97a unless another run is named, with disc, trimdac and replica extracted and
+csa, krum and bias on their schematics. The first vote at ss_hot and the search decisions are
+mended. Each of the others is open, and its row is listed in signoff/pending.
 
 First vote at ss_hot
    At ss, 1.62 V, 70 C the baseline at the first vote lay 0.54 mV off its settled value with no
@@ -488,7 +488,7 @@ First vote at ss_hot
    91 mV high at 8 to 10 us, and moves by about 50 mV when SETTLE ends at 12.2 us. The servo in its
    normal mode then took the rest down with a time constant near 3 us (2.30 mV at 20 us, 1.17 mV
    at 22 us). With the hit-edge kicks of the servo removed (below) the same benches give 0.36 and
-   0.29 mV at ss_hot (scratch runs of chan0 and chan at each corner).
+   0.29 mV at ss_hot.
 
 Ringing while SETTLE is high
    The servo loop in the SETTLE mode keeps 99.9 to 103.6 deg at its balance point, at 0 and 20 nA
@@ -497,7 +497,8 @@ Ringing while SETTLE is high
    its settled level. The ring does not decay, so it is a large-signal cycle away from the point
    at which csa_ac opens the loop. A guess is the start-up injector, which conducts only while
    OUT is well above VREF and is idle at the balance point. No row measures the loop with the
-   injector conducting yet.
+   injector conducting yet. The ring is the same after the servo change below (scratch run of
+   chan at tt).
 
 Search decisions on a kicked servo
    In the CI run of 6809ce2 the dispersion was 60.01 e- against at most 60 (cal at tt, 20
@@ -513,33 +514,36 @@ Search decisions on a kicked servo
    decision itself. The stretch sink now has a diode of its own and the timer's feed current is
    dumped to VSS while HIT is low. The same search deck then showed no step of v_filt at a HIT
    edge, and 4 of 19 samples decided a bit unlike the settled decision (scratch run of cal at tt,
-   other mismatch draws because the servo has three more devices).
+   other mismatch draws because the servo has three more devices), and the dispersion came to
+   52.7 e- (CI run of 484c97a).
 
 Crosstalk into the neighbour
    With a neighbour that has its own discriminator at the same threshold (xtalk), a 2 fC hit
-   puts 1297 e- equivalent on the neighbour's OUT at tt and 1352 e- at ff_hot, 11.5 and 11.9% of
+   puts 1277 e- equivalent on the neighbour's OUT at tt and 1344 e- at ff_hot, 11.6 and 11.9% of
    the hit, and fires it. At ss_cold and ss_hot the peak is as large but too short for the slower
-   discriminator. The neighbour's pulse is bipolar (+12.1 mV at 23 ns, -10.7 mV at 97 ns for 2 fC
-   at tt). After 10 and 20 fC the neighbour fires a second time 20 to 60 ns after the channel's
-   HIT falls, when IN steps back by about 1.8 mV as OUT leaves the CSA's low-gain region near
-   1.66 V.
+   discriminator. The neighbour's pulse is bipolar (+12.1 mV at 23 ns and -10.7 mV at 97 ns for
+   2 fC at tt, scratch run of xtalk at 13906c2). After 10 and 20 fC the neighbour fires a second
+   time 20 to 60 ns after the channel's HIT falls, when IN steps back by about 1.8 mV as OUT
+   leaves the CSA's low-gain region near 1.66 V (same scratch run, with IN saved).
 
 Kick of the servo's hold
-   OUT drops 5.2 to 6.4 mV within 1.4 ns of HIT rising and jumps 3.4 to 4.0 mV when the hold
-   releases 475 to 532 ns after HIT falls (dpulse). The baseline from 0.5 to 2 us after a 1000 e-
-   hit therefore lies 2.5 to 4.3 mV off, and a 650 e- hit 0.6 or 1 us after the first hit's HIT
-   falls fires at tt and ff_hot, which it does not on a quiet baseline. The kicks line up with the
-   edges of the switched pass gate. A run with the hold input tied low was not made here.
+   OUT drops 4.8 to 5.4 mV within 5 ns of HIT rising and jumps 3.2 to 4.0 mV when the hold
+   releases 492 to 538 ns after HIT falls (dpulse). The baseline from 0.5 to 2 us after a 1000 e-
+   hit therefore lies 3.9 to 4.7 mV off. Before the hit-edge kicks of the servo were removed, the
+   offset was 2.5 to 4.3 mV, and a 650 e- hit 0.6 or 1 us after the first hit's HIT fell fired at
+   tt and ff_hot (scratch runs of dpulse at 13906c2); it fires at no corner now. The remaining
+   kicks line up with the edges of the switched pass gate. A run with the hold input tied low was
+   not made here.
 
 Undershoot after a hit
-   OUT falls 22.0 mV below its baseline after 2 fC and 57.7 mV after 20 fC at tt, and 82.4 mV
+   OUT falls 21.7 mV below its baseline after 2 fC and 59.4 mV after 20 fC at tt, and 83.8 mV
    after 20 fC at ff_hot (tot). The runs do not split the cause. A guess is the lag of the
    Krummenacher pair's common source behind OUT at the end of the discharge.
 
 Pulse 2 mV past the threshold
-   A pulse of 20 ns rise and 60 ns return that peaks 2 mV above VTH leaves HIT below 1 mV at every
-   corner (disc). The discriminator needs 106 to 148 ns at 2 mV overdrive, longer than the pulse
-   stays above VTH.
+   A pulse of 20 ns rise and 60 ns return that peaks 2 mV above VTH leaves HIT low at every corner
+   (disc). The discriminator needs 109 to 148 ns at 2 mV overdrive, longer than the pulse stays
+   above VTH.
 
 Layout
 ------

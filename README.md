@@ -25,7 +25,8 @@ flows instead through the resistor of a replica transconductor, so every step is
 
 The leakage servo compares OUT with VREF through a sampled low-pass input. While HIT is high after
 calibration, and for about half a microsecond after it falls, the input is held, so a hit does not
-move the servo and the baseline is the same before and after it. The Krummenacher pair is small
+move the servo. The hold's switch still kicks OUT by a few millivolts at each edge of HIT (see
+Results). The Krummenacher pair is small
 (3 um2 devices) so that its common source follows OUT back down after a hit.
 
 | block | file | function | layout |
@@ -39,7 +40,7 @@ move the servo and the baseline is the same before and after it. The Krummenache
 | trim_sar | rtl/trim_sar.sv | successive-approximation search of the trim code at power-up | |
 
 Areas and wiring capacitance are the figures (CELL.area_um2, CELL.wiring_fF) of the block's own
-sign-off run in the CI run of commit 0fb1b74.
+sign-off run in the CI run of commit 484c97a (the same as at 0fb1b74).
 
 cells/channel.spice joins the analog blocks. The datasheet is doc/datasheet.rst, the design review
 doc/design_review.rst and the record of design failures doc/failures.rst.
@@ -47,78 +48,96 @@ doc/design_review.rst and the record of design failures doc/failures.rst.
 ## Results
 
 All figures of the table come from one `signoff run signoff/boctrim.toml`, made in a clean clone by
-`.ci/run` at commit 0fb1b74 (24.4 minutes on 8 cores, 176 CPU-minutes for the whole CI run).
-disc, trimdac and replica are simulated from their capacitance-only extraction, and csa, krum and
-bias from their schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, passives high)
-and ff_hot (1.98 V, 70 C, passives low). Every row with a bench is met at every corner except the
-ENC, which stays in signoff/pending with its best figure and the analysis of why. The last column
-is the worst corner of the schematic run at 7b5c6f2, before any block was drawn.
+`.ci/run` at commit 484c97a (32.3 minutes on 8 cores, 244 CPU-minutes of user time for the whole
+CI run). disc, trimdac and replica are simulated from their capacitance-only extraction, and csa,
+krum and bias from their schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
+passives high), ff_hot (1.98 V, 70 C, passives low) and ss_hot (1.62 V, 70 C, passives high).
+Rows marked "own" are the project's own, beside the specification's. Every missed row is listed in
+signoff/pending with its figures and cause.
 
-| row | limit | tt | ss_cold | ff_hot | status | schematic |
+| row | limit | tt | ss_cold | ff_hot | ss_hot | status |
 |---|---|---|---|---|---|---|
-| ENC (enc, estimate from .noise, 10 nA) | at most 200 e- | 239.4 | 222.3 | 256.6 | missed | 262.7 |
-| peaking time (enc) | at most 50 ns | 44.9 | 38.8 | 49.6 | met | 49.0 |
-| ToT INL, 2 to 20 fC (tot, 10 nA) | at most 4% | 1.42 | 1.28 | 0.84 | met | 1.55 |
-| trim DNL, 20 samples at each corner (dac) | at most 0.5 LSB | 0.188 | 0.211 | 0.170 | met | 0.142 |
-| baseline shift, 0 to 20 nA (base) | at most 50 mV | 1.44 | 1.42 | 1.48 | met | 1.48 |
-| CSA loop phase margin (csa_ac) | at least 50 deg | 65.2 | 72.8 | 61.7 | met | 53.1 |
-| servo loop phase margin at 20 nA (csa_ac) | at least 50 deg | 63.4 | 68.1 | 58.3 | met | 58.4 |
-| replica loop phase margin (replica_ac) | at least 50 deg | 66.0 | 71.3 | 61.4 | met | 66.5 |
-| analog power (power) | at most 40 uW | 36.5 | | | met | 35.4 |
-| ToT of 20 fC after calibration, 20 nA (chan) | 900 to 1100 ns | 1072 | | | met | 1066 |
-| channel errors, 20 nA (chan) | 0 | 0 | 0 | 0 | met | 0 |
-| channel errors, no leakage (chan0) | 0 | 0 | 0 | 0 | met | 0 |
-| dispersion after calibration, 20 samples (cal) | at most 60 e- | 57.6 | | | met | 45.5 |
-| trim cover, range over pre-trim sigma (cal) | at least 5 | 12.3 (2992 / 242.9 e-) | | | met | 9.78 |
-| logic bench and reset test (logic) | 0 failures, 0 unknowns | 0, 0 | | | met | 0, 0 |
+| ENC (enc, estimate from .noise, 10 nA) | at most 200 e- | 235.3 | 218.2 | 251.8 | 256.8 | missed |
+| peaking time (enc) | at most 50 ns | 44.0 | 38.4 | 49.2 | 47.2 | met |
+| ToT INL, 2 to 20 fC (tot, 10 nA) | at most 4% | 1.31 | 1.15 | 0.92 | 2.58 | met |
+| trim DNL, 20 samples at each corner (dac) | at most 0.5 LSB | 0.188 | 0.211 | 0.170 | 0.170 | met |
+| baseline shift, 0 to 20 nA (base) | at most 50 mV | 1.43 | 1.41 | 1.47 | 1.87 | met |
+| CSA loop phase margin (csa_ac) | at least 50 deg | 66.3 | 73.3 | 63.1 | 71.1 | met |
+| servo loop phase margin at 20 nA (csa_ac) | at least 50 deg | 63.4 | 68.0 | 58.3 | 66.1 | met |
+| replica loop phase margin, worst of codes 0, 16, 31 (replica_ac) | at least 50 deg | 58.7 | 64.4 | 53.9 | 60.1 | met |
+| analog power (power) | at most 40 uW | 36.5 | | | | met |
+| ToT of 20 fC after calibration, 20 nA (chan) | 900 to 1100 ns | 1077 | | | | met |
+| channel errors, 20 nA (chan) | 0 | 0 | 0 | 0 | 0 | met |
+| channel errors, no leakage (chan0) | 0 | 0 | 0 | 0 | 0 | met |
+| dispersion after calibration, 20 samples (cal) | at most 60 e- | 52.7 | | | | met |
+| trim cover, range over pre-trim sigma (cal) | at least 5 | 8.55 (3014 / 352.6 e-) | | | | met |
+| logic bench and reset test (logic) | 0 failures, 0 unknowns | 0, 0 | | | | met |
+| own: undershoot after 2 to 20 fC (tot) | at most 5 mV | 59.4 | 43.3 | 83.8 | 39.9 | missed |
+| own: servo margin while SETTLE is high, 0 and 20 nA (csa_ac) | at least 45 deg | 101.2 | 101.5 | 99.9 | 103.1 | met |
+| own: discriminator delay at 2 mV (disc) | at most 640 ns | 124 | 109 | 148 | 130 | met |
+| own: discriminator delay at 10 mV (disc) | at most 100 ns | 64.3 | 61.7 | 68.7 | 69.2 | met |
+| own: pulse 2 mV past VTH fires (disc) | 1 | 0 | 0 | 0 | 0 | missed |
+| own: baseline 0.5 to 2 us after a 1000 e- hit (dpulse) | within 0.8 mV | 4.44 | 4.06 | 3.85 | 4.74 | missed |
+| own: neighbour pulses on a 2 fC hit (xtalk) | 0 | 1 | 0 | 1 | 0 | missed |
 
-Rows that moved by more than a tenth of their margin against the schematic run:
-- Peaking time and CSA margin. The drawn discriminator loads OUT with a negative conductance, so
-  with the CSA's former 30 fF load the extracted channel peaked at 53.3 ns and kept 47.8 deg at
-  ff_hot (CI run of 822289b). The load now sits behind 1.3 MOhm, which gives back a positive
-  conductance, and the faster 330 nA discriminator loads OUT less (doc/failures.rst, "CSA loop with
-  the drawn discriminator").
-- Trim DNL. The extracted netlists hold more devices (dummies and split pieces), so each seed draws
-  other mismatch. Runs of 100 samples of the DAC alone at tt (`signoff sim` of the trimdac
-  configuration) gave a worst DNL of 0.171 LSB extracted and 0.253 LSB on the schematic, with
-  sigmas of 0.036 and 0.042, so the worst of 20 moves with the draw.
-- Replica margin. The replica alone loses 2.3 deg at tt and 2.6 deg at ff_hot to its own wiring
-  (replica configuration). The rest of the 5.1 deg lost at ff_hot is not split. A guess is the
-  extracted trim DAC's capacitance on SUM.
-- Power. The discriminator's bias unit rose from 250 to 330 nA (doc/failures.rst, "Discriminator
-  slowed by its wiring").
-- ToT of 20 fC. It moved by 6 ns, which is not split. A guess is the discriminator's changed delays.
-- Dispersion and trim cover. At a 250 nA unit the drawn discriminator was a third slower and the
-  dispersion was 69.5 e- (CI run of 95e7c52). With the 330 nA unit it is 57.6 e-, from other
-  draws, because the bias now holds two more devices. The LSB is 96.5 e- in this run, so the
-  quantization alone is 28 e-. The rest is not split in that run (cal now splits it, see
-  Calibration bench). The pre-trim spread fell from 287.6 to 242.9 e-, probably with the new
-  draws (a guess, not measured).
+The stretch rows give 235.3 e- for the ENC at tt (at most 150) and no figure yet for the model's
+dispersion. The dispersion's split over the 20 samples (cal, same run) is 25.9 e- from the trim's
+residual, 11.0 e- from the gain and 30.6 e- from the discriminator's dynamic overdrive, which leaves
+32.4 e- in quadrature. In 4 of the 20 samples the search decided one bit unlike the settled
+decision at the same trial code (mean of bits_matched 4.8). The calibrated thresholds lie between
+784 and 947 e-, at codes 10 to 22, and every search starts within 0.01 mV of the state in which
+its thresholds are measured.
 
-The ENC is split by source in every enc run. At tt: input white 134 e-, pair 97, input 1/f 78,
-leakage 76, CSA load 74, pair tail 65, discharge 55, servo source 49, neighbour 31, CSA bias 30.
-The sources outside the CSA give 166 e- at tt and 178 e- at ff_hot in the schematic run, so 200 e-
-is out of reach within the 40 uW power limit (doc/failures.rst, ENC entries).
+chan puts the baseline at the first vote within 0.29 mV of its settled value (chan0 with no
+leakage: 0.36 mV at ss_hot, against a check of 0.40 mV), and 4 us after each hit within 0.42 mV of
+its pre-hit value, at every corner.
 
-In the same run, chan puts the baseline at the first vote within 0.19 mV of its settled value
-(chan0 with no leakage: 0.29 mV at tt), and 4 us after each hit within 0.26 mV of its pre-hit
-value, at every corner. Every cal sample's search starts within 0.21 mV of the state in which its
-thresholds are measured. The calibrated thresholds lie between 778 and 1009 e-, at codes 11 to 21.
+The ENC split by source at tt is input white 135 e-, pair 97, input 1/f 78, CSA load 75, pair tail
+65, leakage 60, discharge 55, servo source 49, neighbour 31 and CSA bias 31. At ss_hot it is 149,
+105, 79, 83, 73, 65, 60, 52, 31 and 36. The leakage is now a noiseless 10 nA source with exactly
+2qI of shot noise, where it was a weak-inversion transistor with 1.6 times that. The earlier claim
+that 200 e- is out of reach does not stand, because the floor of an ideal amplifier around one
+pfet input in these conditions is well below it (doc/design_review.rst, D2).
+
+Supply current at tt (power, same run): CSA 13.06 uA, discriminator 2.76, replica 1.50, DAC 1.19,
+Krummenacher pair and servo 0.45, bias 0.33, IREF 1.00. The discriminator draws more than its
+1.0 uA budget.
+
+Rows against the CI run of 0fb1b74 (three corners):
+- ENC. The exact 2qI leakage took its share from 76 to 60 e- at tt, and the ENC from 239.4 to
+  235.3 e-. enc, base and csa_ac now run the whole channel netlist, so the discriminator's VTH
+  comes from the replica and the HIT-to-IN coupling is in place.
+- Replica margin. The row now takes the worst of codes 0, 16 and 31, and code 31 gives the least
+  (53.9 deg at ff_hot against 61.4 at code 16).
+- Dispersion. It came to 60.01 e- in the CI run of 6809ce2, because HIT edges kicked the servo
+  during calibration. With the servo's stretch sink and timer feed changed it is 52.7 e-, from
+  other draws (doc/failures.rst, "Search decisions on a kicked servo"). The pre-trim spread rose
+  from 242.9 to 352.6 e- with the new draws (not split).
+- Double pulse. The same change took the baseline offset after a hit from 2.5 to 4.3 mV to 3.9 to
+  4.7 mV, but no 650 e- second hit fires any more (dpulse, scratch runs at 13906c2 against this
+  run).
 
 ### Discriminator and threshold
 
-Delays of the discriminator with its real neighbours, all three drawn blocks extracted (disc
-bench, `signoff sim` at commit 0fb1b74), from the input crossing VTH to HIT at half supply:
+Delays of the discriminator with its real neighbours (disc bench, same run), from the input
+crossing VTH to HIT at half supply:
 
-| overdrive | tt rise / fall | ss_cold rise / fall | ff_hot rise / fall |
-|---|---|---|---|
-| 2 mV | 106 / 124 ns | 102 / 109 ns | 114 / 148 ns |
-| 10 mV | 52 / 64 ns | 52 / 62 ns | 54 / 69 ns |
+| overdrive | tt rise / fall | ss_cold rise / fall | ff_hot rise / fall | ss_hot rise / fall |
+|---|---|---|---|---|
+| 2 mV | 106 / 124 ns | 102 / 109 ns | 114 / 148 ns | 112 / 130 ns |
+| 10 mV | 52 / 64 ns | 52 / 62 ns | 54 / 69 ns | 57 / 69 ns |
 
-A 1000 e- hit peaks 9.1 mV above the baseline at tt (enc transient of the same run). A sweep of
-VTHR on the enc bench at tt, made at commit 176a8b8 when the peak was 8.7 mV, fired the
-discriminator up to VREF + 6 mV and no higher, and it has not been repeated on the drawn blocks.
-VTHR is VREF + 5 mV.
+VTHR is VREF + 5 mV. `make vthr-sweep` runs enc at tt on the extracted blocks at eight values of
+VTHR. At commit 484c97a the 1000 e- test charge fired up to VREF + 6.0 mV and not at 6.25 mV or
+above, so 5 mV leaves 1.0 to 1.25 mV, about 110 e- at the 9.3 uV/e- gain, for the discriminator's
+dynamic overdrive. The calibrated thresholds in the CI run reach 947 e-, below 1000 e- in every
+sample.
+
+A crosstalk bench (xtalk) runs a neighbour that is a second whole channel at the same threshold.
+A 2 fC hit puts 1277 e- equivalent on its OUT at tt (11.6% of the hit) and 1344 e- at ff_hot, and
+fires it at those two corners. A double-pulse bench (dpulse) places a 650 e- or 1000 e- hit 0.3,
+0.6, 1 and 2 us after a 1000 e- hit's HIT falls. Every 1000 e- second hit fires once and no 650 e-
+second hit fires, at every corner.
 
 ### Calibration bench
 
@@ -151,26 +170,16 @@ dc_mv is found by bisecting the VTHR offset at which HIT turns high with no char
 0.01 mV of that point HIT sits at the input threshold of the servo's hold logic, and the operating
 point is not unique there (one solution holds the servo 0.9 mV off the baseline). The bisection
 therefore uses Newton's method alone and counts a probe without an operating point as HIT high.
-HIT is then checked high, with every fallback allowed, 0.04 mV below the trip point.
+HIT is then checked, with every fallback allowed, high 0.04 mV below the trip point and low
+0.04 mV above it. An error that ngspice prints inside a stepping attempt that it then abandons for
+another that completes (the kit's high-sheet poly model can overflow there) does not void the
+sample.
 
-First four samples at tt, `signoff sim -j 2 signoff/boctrim.toml cal --corner tt --samples 4`:
-
-| sample | code | thr_e | gain_uv_e | dc_mv | quant_e | dc_e | dyn_e | gain_e | bits_matched |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | 11 | 828.1 | 9.386 | 4.742 | -27.5 | 505.2 | 322.9 | 532.7 | 5 |
-| 2 | 18 | 828.1 | 9.330 | 4.570 | -46.1 | 489.9 | 338.3 | 535.9 | 5 |
-| 3 | 18 | 896.9 | 9.232 | 4.570 | -46.5 | 495.0 | 401.8 | 541.6 | 5 |
-| 4 | 19 | 928.1 | 9.332 | 5.117 | 12.6 | 548.3 | 379.8 | 535.8 | 4 |
-
-Over these four the sigma of thr_e is 50.4 e-, of quant_e 27.8, of gain_e 3.7 and of dyn_e 36.4,
-which leaves 20.6 e- in quadrature. In sample 4 the search kept bit 0 although HIT is low at code
-19 once settled. The 20-sample figures come with the next CI run.
-
-A sample took 210 to 224 s of CPU in that run: about 100 s of search, about 55 s of operating
-points from scratch (each about 3000 iterations of gmin stepping, for the idle state, the five trial
-codes and the four bisection states) and 30 steps of 1.5 to 2.5 s. Before this bench used nodesets
-it took 254 to 339 s on the same samples, with every step spending about 0.5 s in reset, 3.7 s in an
-operating point from scratch and 2.5 s in a 400 ns transient.
+In the CI run of 484c97a a sample took 5.5 to 7.4 minutes of wall time with eight runs sharing the
+machine's eight cores, 122 minutes for the 20 samples. In a run with two samples at a time a
+sample took 210 to 255 s of CPU: about 100 s of search, about 55 s of operating points from
+scratch (each about 3000 iterations of gmin stepping, for the idle state, the five trial codes and
+the four bisection states) and 30 steps of 1.5 to 2.5 s.
 
 ### Drawn blocks
 
@@ -181,15 +190,17 @@ own configuration of kind analog, signoff/BLOCK.toml, whose run passes Magic's a
 KLayout DRC, LVS against cells/BLOCK.spice and a capacitance-only extraction, and holds one row on
 the block alone. signoff/boctrim.toml simulates the extraction in every bench.
 
-| block | own row (bench) | limit | tt | ss_cold | ff_hot | schematic, same bench |
-|---|---|---|---|---|---|---|
-| disc | delay at 10 mV overdrive (disc_alone) | at most 100 ns | 64.8 | 62.5 | 68.9 | 49.8, 49.6, 51.3 |
-| trimdac | DNL, 20 samples (trimdac_alone) | at most 0.5 LSB | 0.136 | 0.153 | 0.123 | 0.157, 0.176, 0.142 |
-| replica | loop phase margin (replica_alone) | at least 50 deg | 68.4 | 73.2 | 64.0 | 70.7, 75.1, 66.6 |
+| block | own row (bench) | limit | tt | ss_cold | ff_hot | ss_hot | schematic, same bench |
+|---|---|---|---|---|---|---|---|
+| disc | delay at 10 mV overdrive (disc_alone) | at most 100 ns | 64.8 | 62.5 | 68.9 | 69.4 | 49.8, 49.6, 51.3 |
+| trimdac | DNL, 20 samples (trimdac_alone) | at most 0.5 LSB | 0.136 | 0.153 | 0.123 | | 0.157, 0.176, 0.142 |
+| replica | loop phase margin (replica_alone) | at least 50 deg | 68.4 | 73.2 | 64.0 | 69.9 | 70.7, 75.1, 66.6 |
 
-The extracted figures come from the CI run of 0fb1b74. The schematic ones come from
-`signoff sim --schematic` of the same bench, at 0fb1b74 for disc and at the drawing commits for
-trimdac and replica (whose schematics have not changed since).
+The extracted figures come from the CI run of 484c97a. The schematic ones (tt, ss_cold, ff_hot)
+come from `signoff sim --schematic` of the same bench, at 0fb1b74 for disc and at the drawing
+commits for trimdac and replica (whose schematics have not changed since). trimdac_alone keeps
+three corners, because each corner costs 20 samples and the dnl row of the channel covers the
+extracted DAC with mismatch at ss_hot.
 
 Matching, as drawn:
 - disc: each input device is four 28/0.25 pieces in one well in the order D A B B A A B B A D,
@@ -229,7 +240,8 @@ passives), and they now take it into (-360, 0].
 
 The Python model, the ToT counter with its OpenROAD flow, and the planted circuit fault that moves
 a figure of the model and the logic fault are not built yet, and are listed in signoff/pending.
-Plots of the CI run at 0fb1b74:
+The corner crossings above were not repeated with the fourth corner or the new benches.
+Plots of the CI run at 484c97a:
 doc/plots/tot_tt.png (ToT against charge) and doc/plots/power_up_tt.png (power-up and
 calibration), both written by `python3 -m boctrim.plots build/signoff/boctrim`.
 
@@ -245,7 +257,8 @@ Run the channel at typical (power-up, self-calibration and three hits):
     make chan
 
 Run the tests (logic build, layouts, Python tests, and `signoff run` on every configuration in
-signoff/; 24.4 minutes on 8 cores and 176 CPU-minutes in the `.ci/run` of a clean clone at 0fb1b74,
-most of it in cal). The layouts need Magic and the kit under PDK_ROOT (default /opt/pdk):
+signoff/; 32.3 minutes on 8 cores and 244 CPU-minutes in the `.ci/run` of a clean clone at 484c97a,
+half of it in cal and a sixth in dac). The whole run is over its aim of 180 CPU-minutes, so on a
+2-core machine it would come close to CI's 120-minute limit. The layouts need Magic and the kit under PDK_ROOT (default /opt/pdk):
 
     make test
