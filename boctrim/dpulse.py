@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from boctrim.waveform import MeasureError, crossings, read_wrdata, run_post
+from boctrim.waveform import MeasureError, crossings, mean_between, read_wrdata, run_post
 
 COLUMNS = ["out", "hit", "supply", "charge"]
 ELECTRON_C = 1.602177e-19
@@ -47,13 +47,6 @@ def check_charges(label, starts, charges, expected):
     for value, wanted in zip(charges, expected):
         if abs(value - wanted) > CHARGE_TOLERANCE * wanted:
             raise MeasureError(f"{label}: a pulse of {value:.0f} e- where {wanted} e- was placed")
-
-
-def mean_between(time, signal, start, end):
-    inside = (time >= start) & (time <= end)
-    if not start >= time[0] or not end <= time[-1] or np.count_nonzero(inside) < 2:
-        raise MeasureError(f"{start * 1e6:g} to {end * 1e6:g} us lies outside the run")
-    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def largest_offset(time, out, hit_at, fall_at):
