@@ -151,8 +151,8 @@ xms_joff inj_g settle_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=
 xms_tfeed t_feed ib_servo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
 xms_tsw t_cap hit_n t_feed vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
 xms_tclr t_cap hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
-* The feed's current is dumped while hit is low, so its drain never swings by the supply at a
-* hit edge and kicks the ib_servo gate line through its gate-drain capacitance.
+* The feed's current is dumped while hit is low. Without the dump its drain swung by about 0.9 V
+* at each hit edge and kicked the ib_servo gate line through its gate-drain capacitance.
 xms_tdump t_feed hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; switch
 xct_timer t_cap vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 60 ff
 xms_tmp timeout_n t_cap vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; slow input, longer
