@@ -2,13 +2,17 @@ boctrim datasheet
 =================
 
 boctrim is a single readout channel for a hybrid pixel detector in SKY130. A cascoded charge
-amplifier integrates the sensor charge on a 10 fF MIM capacitor, a Krummenacher pair discharges
-it at a constant I_dis of about 20 nA, and a discriminator marks the time over threshold, so that
-ToT = Q/I_dis plus a constant of about 85 ns. A separate low-pass servo takes the sensor leakage
-(0 to 20 nA) at the input, so the discharge current and the baseline do not depend on it. The
-servo's input is held while HIT is high after calibration and for about 0.5 us after it falls, so
-a hit does not move the servo. The hold's switch kicks OUT by 3 to 5 mV at each edge of HIT (see
-Known limitations).
+amplifier integrates the sensor charge on a 10 fF MIM capacitor, a Krummenacher pair discharges it
+at a constant I_dis of about 20 nA, and a discriminator marks the time over threshold, so that
+ToT = Q/I_dis plus an offset of about 83 ns at tt. The offset changes with process, supply and
+temperature: it is 78 ns at ss_cold, 100 ns at ff_hot and 109 ns at ss_hot, so a conversion of ToT
+to charge that uses the tt offset is off by up to 0.5 fC at ss_hot. These are least-squares fits of
+ToT against charge from 2 to 20 fC at 10 nA leakage, from the tot bench at the four corners at
+commit fa36fca (discriminator, DAC and replica extracted, the other blocks schematic). A separate
+low-pass servo takes the sensor leakage (0 to 20 nA) at the input, so the discharge current and the
+baseline do not depend on it. The servo's input is held while HIT is high after calibration and for
+about 0.5 us after it falls, so a hit does not move the servo. The hold's switch kicks OUT by 3 to
+5 mV at each edge of HIT (see Known limitations).
 
 At power-up a successive-approximation controller trims the threshold with the input quiet. The
 trim current flows through R_TRIM = 32 kOhm in the feedback of a replica transconductor that holds
@@ -66,14 +70,16 @@ Pins
 Calibration sequence
 --------------------
 
-RST_N low holds CAL high, CODE at 16 and SETTLE high. After RST_N rises, SETTLE stays high for
-512 cycles (10.24 us), in which the leakage servo's input filter is bypassed and its start-up
-injector charges IN, so that the baseline settles after the supply ramp. The search starts after
-1024 cycles. Each of the five bits, MSB first, is set on trial, left to settle for 64 cycles,
-and then voted on by the synchronized HIT on every second cycle of the next 256. The bit is kept
-when at least 64 of the 128 votes were high, because HIT high with CAL high means the threshold
-still lies below the baseline. DONE rises and CAL falls after the last
-bit, 2624 cycles (52.5 us) after reset.
+RST_N low holds CAL high, CODE at 16 and SETTLE high. After RST_N rises, SETTLE stays high for 512
+cycles (10.24 us), in which the leakage servo's input filter is bypassed and its start-up injector
+charges IN, so that the baseline settles after the supply ramp. The search starts after 1024
+cycles. Each of the five bits, MSB first, is set on trial, left to settle for 64 cycles, and then
+voted on by the synchronized HIT on every second cycle of the next 256. The bit is kept when at
+least 64 of the 128 votes were high, because HIT high with CAL high means the threshold still lies
+below the baseline. DONE rises and CAL falls after the last bit, 2624 cycles (52.5 us) after reset.
+HIT can still be high when DONE rises, because the search ends with VTH at the baseline, within
+about one step of it, and it falls only once VTH has moved up by VTHR − VREF after CAL falls, so a
+readout ignores HIT until it first falls after DONE.
 
 A configuration load (CFG_LOAD high for one cycle with CFG_CODE) writes the code, skips the search
 and drops CAL. It never shortens SETTLE, and DONE waits for SETTLE to end.
