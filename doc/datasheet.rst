@@ -6,7 +6,7 @@ amplifier integrates the sensor charge on a 10 fF MIM capacitor, a Krummenacher 
 at a constant I_dis of about 20 nA, and a discriminator marks the time over threshold, so that
 ToT = Q/I_dis plus an offset of about 83 ns at tt. The offset changes with process, supply and
 temperature: it is 78 ns at ss_cold, 100 ns at ff_hot and 109 ns at ss_hot, so a conversion of ToT
-to charge that uses the tt offset is off by up to 0.5 fC at ss_hot. These are least-squares fits of
+to charge that uses the tt offset is off by about 0.5 fC at ss_hot. These are least-squares fits of
 ToT against charge from 2 to 20 fC at 10 nA leakage, from the tot bench at the four corners at
 commit fa36fca (discriminator, DAC and replica extracted, the other blocks schematic). A separate
 low-pass servo takes the sensor leakage (0 to 20 nA) at the input, so the discharge current and the
